@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test gmid unit-test pending signoff test typical
+.PHONY: all logic logic-test gmid layout layout-rules layout-picture unit-test pending signoff test typical
 
 all: logic gmid
 
@@ -29,6 +29,12 @@ gmid: build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: model/gmid.py
 	python3 model/gmid.py build
+
+# Layout
+layout: build/layout/rota_buffer.gds
+
+build/layout/rota_buffer.gds: layout/rota_buffer.py
+	python3 layout/rota_buffer.py $@
 
 # Tests and sign-off
 unit-test:

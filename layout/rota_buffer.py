@@ -1,0 +1,533 @@
+"""rota_buffer layout"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# Device sizes
+# One entry per schematic line of spice/rota_buffer.sp. Transistors: (name, type, d, g, s, b, w, l, ng),
+# resistors: (name, "rppd", a, b, bulk, w, l), capacitors: (name, "cmim", top, bottom, w, l),
+# instances: (name, subcircuit, [nets], {parameters}). A size may name a parameter of its subcircuit.
+SUBCIRCUITS = {
+    "rota_buffer_bias": (["VDD", "VSS", "IB", "VBP", "VBN_DRIVER", "VBP_DRIVER"], [
+        ("xmn_ib", "nmos", "IB", "IB", "VSS", "VSS", 4, 4, 1),
+        ("xmn_copy", "nmos", "VBP", "IB", "VSS", "VSS", 4, 4, 1),
+        ("xmp_diode", "pmos", "VBP", "VBP", "VDD", "VDD", 2, 2, 1),
+        ("xmp_driver", "pmos", "VBN_DRIVER", "VBP", "VDD", "VDD", 1, 2, 1),
+        ("xmn_driver", "nmos", "VBN_DRIVER", "VBN_DRIVER", "VSS", "VSS", 2, 4, 1),
+        ("xmn_driver_copy", "nmos", "VBP_DRIVER", "VBN_DRIVER", "VSS", "VSS", 2, 4, 1),
+        ("xmp_driver_diode", "pmos", "VBP_DRIVER", "VBP_DRIVER", "VDD", "VDD", 1, 2, 1),
+    ]),
+    "rota_buffer_inv": (["VDD", "VSS", "A", "Y"], [
+        ("xmp", "pmos", "Y", "A", "VDD", "VDD", 1, 0.13, 1),
+        ("xmn", "nmos", "Y", "A", "VSS", "VSS", 0.5, 0.13, 1),
+    ]),
+    "rota_buffer_nor": (["VDD", "VSS", "A", "B", "Y"], [
+        ("xmpa", "pmos", "mid", "A", "VDD", "VDD", 2, 0.13, 1),
+        ("xmpb", "pmos", "Y", "B", "mid", "VDD", 2, 0.13, 1),
+        ("xmna", "nmos", "Y", "A", "VSS", "VSS", 0.5, 0.13, 1),
+        ("xmnb", "nmos", "Y", "B", "VSS", "VSS", 0.5, 0.13, 1),
+    ]),
+    "rota_buffer_sense": (["VDD", "VSS", "A", "Y"], [
+        ("xmp", "pmos", "Y", "A", "VDD", "VDD", 0.3, 0.5, 1),
+        ("xmn", "nmos", "Y", "A", "VSS", "VSS", 0.3, 1, 1),
+    ]),
+    "rota_buffer_starved": (["VDD", "VSS", "VBN", "VBP", "A", "Y"], [
+        ("xmp_starve", "pmos", "top", "VBP", "VDD", "VDD", 2, 2, 1),
+        ("xmp", "pmos", "Y", "A", "top", "VDD", 1, 0.13, 1),
+        ("xmn", "nmos", "Y", "A", "bottom", "VSS", 0.5, 0.13, 1),
+        ("xmn_starve", "nmos", "bottom", "VBN", "VSS", "VSS", 4, 4, 1),
+    ]),
+    "rota_buffer_delay": (["VDD", "VSS", "VBN", "VBP", "A", "Y", "YB"], [
+        ("xfirst", "rota_buffer_starved", ["VDD", "VSS", "VBN", "VBP", "A", "first"], {}),
+        ("xcfirst", "cmim", "first", "VSS", "side", "side"),
+        ("xsecond", "rota_buffer_starved", ["VDD", "VSS", "VBN", "VBP", "first", "second"], {}),
+        ("xcsecond", "cmim", "second", "VSS", "side", "side"),
+        ("xsquare", "rota_buffer_inv", ["VDD", "VSS", "second", "YB"], {}),
+        ("xout", "rota_buffer_inv", ["VDD", "VSS", "YB", "Y"], {}),
+    ]),
+    "rota_buffer_nand": (["VDD", "VSS", "A", "B", "Y"], [
+        ("xmpa", "pmos", "Y", "A", "VDD", "VDD", 1, 0.13, 1),
+        ("xmpb", "pmos", "Y", "B", "VDD", "VDD", 1, 0.13, 1),
+        ("xmna", "nmos", "Y", "A", "mid", "VSS", 1, 0.13, 1),
+        ("xmnb", "nmos", "mid", "B", "VSS", "VSS", 1, 0.13, 1),
+    ]),
+    "rota_buffer_ramp": (["VDD", "VSS", "VBN", "VBP", "A", "Y"], [
+        ("xmp", "pmos", "top", "A", "VDD", "VDD", 1, 0.13, 1),
+        ("xmp_starve", "pmos", "Y", "VBP", "top", "VDD", 1, 4, 1),
+        ("xmn_starve", "nmos", "Y", "VBN", "bottom", "VSS", 4, 4, 1),
+        ("xmn", "nmos", "bottom", "A", "VSS", "VSS", 0.5, 0.13, 1),
+        ("xcramp", "cmim", "Y", "VSS", "side", "side"),
+    ]),
+    "rota_buffer_driver": (["VDD", "VSS", "EN", "VBN", "VBP", "TAILN", "TAILP", "CSREST", "GIN", "GREST", "GLN",
+                            "GDN"], [
+        ("xd1", "rota_buffer_delay", ["VDD", "VSS", "VBN", "VBP", "EN", "d1", "d1b"], {"side": 7}),
+        ("xd3", "rota_buffer_delay", ["VDD", "VSS", "VBN", "VBP", "d1", "d3", "d3b"], {"side": 9.9}),
+        ("xglnand", "rota_buffer_nand", ["VDD", "VSS", "d1b", "d3b", "glpre"], {}),
+        ("xgl", "rota_buffer_ramp", ["VDD", "VSS", "VBN", "VBP", "glpre", "GLN"], {"side": 6.7}),
+        ("xgdnand", "rota_buffer_nand", ["VDD", "VSS", "d1", "d3", "gdpre"], {}),
+        ("xgd", "rota_buffer_ramp", ["VDD", "VSS", "VBN", "VBP", "gdpre", "GDN"], {"side": 7}),
+        ("xload", "rota_buffer_sense", ["VDD", "VSS", "GLN", "GIN"], {}),
+        ("xgrest", "rota_buffer_inv", ["VDD", "VSS", "GIN", "GREST"], {}),
+        ("xtail", "rota_buffer_nor", ["VDD", "VSS", "EN", "GIN", "TAILN"], {}),
+        ("xtailp", "rota_buffer_inv", ["VDD", "VSS", "TAILN", "TAILP"], {}),
+        ("xcsrest", "rota_buffer_inv", ["VDD", "VSS", "TAILP", "CSREST"], {}),
+    ]),
+    "rota_buffer_pair": (["VDD", "VSS", "INP", "FB", "VREST", "VBP", "DA", "DB", "TAILN", "TAILP", "CSREST", "GIN",
+                          "GREST", "GLN", "GDN"], [
+        ("xmtail1", "pmos", "tail", "VBP", "VDD", "VDD", 2, 2, 1),
+        ("xmtail2", "pmos", "tail", "VBP", "VDD", "VDD", 2, 2, 1),
+        ("xmtail3", "pmos", "tail", "VBP", "VDD", "VDD", 2, 2, 1),
+        ("xmsteer", "pmos", "source", "TAILN", "tail", "VDD", 2, 0.25, 1),
+        ("xmdump", "pmos", "VSS", "TAILP", "tail", "VDD", 2, 0.25, 1),
+        ("xma", "pmos", "pda", "gatea", "source", "source", 60, 1, 6),
+        ("xmb", "pmos", "pdb", "gateb", "source", "source", 60, 1, 6),
+        ("xmina", "nmos", "gatea", "GIN", "FB", "VSS", 0.5, 0.13, 1),
+        ("xminb", "nmos", "gateb", "GIN", "INP", "VSS", 0.5, 0.13, 1),
+        ("xmresta", "nmos", "gatea", "GREST", "VREST", "VSS", 0.5, 0.13, 1),
+        ("xmrestb", "nmos", "gateb", "GREST", "VREST", "VSS", 0.5, 0.13, 1),
+        ("xmrestcs", "nmos", "source", "CSREST", "VREST", "VSS", 0.5, 4, 1),
+        ("xmloada", "pmos", "DA", "GLN", "pda", "pda", 4, 0.25, 1),
+        ("xmloadb", "pmos", "DB", "GLN", "pdb", "pdb", 4, 0.25, 1),
+        ("xmdumpa", "pmos", "VSS", "GDN", "pda", "pda", 4, 0.25, 1),
+        ("xmdumpb", "pmos", "VSS", "GDN", "pdb", "pdb", 4, 0.25, 1),
+    ]),
+    "rota_buffer_amp": (["VDD", "VSS", "VBP", "DA", "DB", "OUT", "FB"], [
+        ("xmla", "nmos", "DA", "DA", "VSS", "VSS", 12, 1, 2),
+        ("xmlb", "nmos", "DB", "DA", "VSS", "VSS", 12, 1, 2),
+        ("xm2", "nmos", "OUT", "DB", "VSS", "VSS", 144, 1, 24),
+        ("xmp2", "pmos", "OUT", "VBP", "VDD", "VDD", 40, 2, 20),
+        ("xrzero", "rppd", "DB", "miller", "VSS", 0.5, 5.8),
+        ("xcmiller", "cmim", "miller", "OUT", 32, 32),
+        ("xrtop", "rppd", "OUT", "FB", "VSS", 0.5, 57.5),
+        ("xrbottom", "rppd", "FB", "VSS", "VSS", 0.5, 57.5),
+        ("xctop", "cmim", "OUT", "FB", 36, 36),
+        ("xcbottom", "cmim", "FB", "VSS", 36, 36),
+    ]),
+}
+
+TOP = "rota_buffer"
+PORTS = ["VDD", "VSS", "INP", "OUT", "VREST", "IB", "EN0", "EN1", "EN2", "EN3"]
+INSTANCES = [("xbias", "rota_buffer_bias", ["VDD", "VSS", "IB", "VBP", "vbn_driver", "vbp_driver"])]
+for index in range(4):
+    INSTANCES.append((f"xdriver{index}", "rota_buffer_driver",
+                      ["VDD", "VSS", f"EN{index}", "vbn_driver", "vbp_driver", f"tailn{index}", f"tailp{index}",
+                       f"csrest{index}", f"gin{index}", f"grest{index}", f"gl{index}", f"gd{index}"]))
+for index in range(4):
+    INSTANCES.append((f"xpair{index}", "rota_buffer_pair",
+                      ["VDD", "VSS", "INP", "FB", "VREST", "VBP", "DA", "DB", f"tailn{index}", f"tailp{index}",
+                       f"csrest{index}", f"gin{index}", f"grest{index}", f"gl{index}", f"gd{index}"]))
+INSTANCES.append(("xamp", "rota_buffer_amp", ["VDD", "VSS", "VBP", "DA", "DB", "OUT", "FB"]))
+
+# Layers (number, datatype) of the kit
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+SALBLOCK = (28, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
+VMIM = (129, 0)
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+
+# Drawing rules used by the script
+GRID = 0.005
+COLUMN = 0.5            # source or drain diffusion between two gates
+CONT_SIZE = 0.16
+CONT_PITCH = 0.34
+VIA_SIZE = 0.19
+TAP_WIDTH = 0.4
+PART_GAP = 2.0          # covers NW.b1 (1.8) between wells of different nets
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.7
+ROW_WIDTH = 190.0
+SPINE_PITCH = 0.7
+WIDE_STRIP = 15.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Part:
+    """Shapes of one placed piece in its own coordinates, with the strap start of every terminal."""
+
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.pins = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def pin(self, net, x, y, level):
+        self.pins.append((net, snap(x), snap(y), level))
+
+    def bbox(self):
+        return (min(s[1] for s in self.shapes), min(s[2] for s in self.shapes),
+                max(s[3] for s in self.shapes), max(s[4] for s in self.shapes))
+
+
+# Netlist flattening
+def resolve(value, params):
+    return float(params[value]) if isinstance(value, str) else float(value)
+
+
+def flatten():
+    devices = []
+
+    def walk(path, subckt, nets, params):
+        ports, lines = SUBCIRCUITS[subckt]
+        local = dict(zip(ports, nets))
+
+        def net(name):
+            return local.get(name, f"{path}.{name}")
+
+        for line in lines:
+            name, kind = line[0], line[1]
+            full = f"{path}.{name}"
+            if kind in ("nmos", "pmos"):
+                _, _, d, g, s, b, w, length, ng = line
+                devices.append({"name": full, "kind": kind, "d": net(d), "g": net(g), "s": net(s), "b": net(b),
+                                "w": float(w), "l": float(length), "ng": int(ng)})
+            elif kind == "rppd":
+                _, _, a, b, bulk, w, length = line
+                devices.append({"name": full, "kind": kind, "a": net(a), "b": net(b), "w": w, "l": length})
+            elif kind == "cmim":
+                _, _, top, bottom, w, length = line
+                devices.append({"name": full, "kind": kind, "top": net(top), "bottom": net(bottom),
+                                "w": resolve(w, params), "l": resolve(length, params)})
+            else:
+                _, inner, inner_nets, inner_params = line
+                walk(full, inner, [net(n) for n in inner_nets], {**params, **inner_params})
+
+    for name, subckt, nets in INSTANCES:
+        walk(name, subckt, nets, {})
+    return devices
+
+
+# Transistor strip
+def mos_strip(name, kind, columns, gates, finger_width, length, body):
+    """Fingers in one diffusion, a body tap on the left, gates joined by poly bars above and below."""
+    part = Part(name)
+    pitch = COLUMN + length
+    width = len(columns) * COLUMN + len(gates) * length
+    part.box(ACTIV, 0, 0, width, finger_width)
+
+    # source and drain columns
+    count = max(1, int((finger_width - 0.14 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+    span = (count - 1) * CONT_PITCH + CONT_SIZE
+    first = (finger_width - span) / 2
+    metal_bottom = min(first - 0.05, finger_width / 2 - 0.25)
+    metal_top = max(first + span + 0.05, finger_width / 2 + 0.25)
+
+    def contact_column(center, net):
+        for index in range(count):
+            y = first + index * CONT_PITCH
+            part.box(CONT, center - CONT_SIZE / 2, y, center + CONT_SIZE / 2, y + CONT_SIZE)
+        part.box(METAL1, center - 0.13, metal_bottom, center + 0.13, metal_top)
+        via = metal_top - 0.05 - VIA_SIZE
+        part.box(VIA1, center - VIA_SIZE / 2, via, center + VIA_SIZE / 2, via + VIA_SIZE)
+        part.pin(net, center, via - 0.05, "m2")
+
+    for index, net in enumerate(columns):
+        contact_column(index * pitch + COLUMN / 2, net)
+
+    # gates and their bars
+    top_net = gates[0]
+    bottom_nets = {net for net in gates if net != top_net}
+    assert len(bottom_nets) <= 1, name
+    top_bar = (finger_width + 0.4, finger_width + 0.7)
+    bottom_bar = (-0.7, -0.4)
+    for index, net in enumerate(gates):
+        x0 = index * pitch + COLUMN
+        if net == top_net:
+            part.box(GATPOLY, x0, -0.18, x0 + length, top_bar[1])
+        else:
+            part.box(GATPOLY, x0, bottom_bar[0], x0 + length, finger_width + 0.18)
+
+    def gate_contact(net, x, bar, gate_indices):
+        start = min(index * pitch + COLUMN for index in gate_indices)
+        middle = (bar[0] + bar[1]) / 2
+        part.box(GATPOLY, start, bar[0], x + 0.15, bar[1])
+        part.box(CONT, x - CONT_SIZE / 2, middle - CONT_SIZE / 2, x + CONT_SIZE / 2, middle + CONT_SIZE / 2)
+        part.box(METAL1, x - 0.15, middle - 0.2, x + 0.15, middle + 0.2)
+        part.box(VIA1, x - VIA_SIZE / 2, middle - VIA_SIZE / 2, x + VIA_SIZE / 2, middle + VIA_SIZE / 2)
+        part.pin(net, x, middle - VIA_SIZE / 2 - 0.05, "m2")
+
+    gate_contact(top_net, width + 0.35, top_bar, [i for i, n in enumerate(gates) if n == top_net])
+    if bottom_nets:
+        net = bottom_nets.pop()
+        gate_contact(net, width + 1.0, bottom_bar, [i for i, n in enumerate(gates) if n == net])
+
+    # body tap and implants
+    tap_height = max(finger_width, 0.5)
+    tap_left = -0.5 - TAP_WIDTH
+    part.box(ACTIV, tap_left, 0, -0.5, tap_height)
+    tap_count = max(1, int((tap_height - 0.14 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+    tap_span = (tap_count - 1) * CONT_PITCH + CONT_SIZE
+    tap_first = (tap_height - tap_span) / 2
+    center = tap_left + TAP_WIDTH / 2
+    for index in range(tap_count):
+        y = tap_first + index * CONT_PITCH
+        part.box(CONT, center - CONT_SIZE / 2, y, center + CONT_SIZE / 2, y + CONT_SIZE)
+    tap_metal_bottom = min(tap_first - 0.05, tap_height / 2 - 0.25)
+    tap_metal_top = max(tap_first + tap_span + 0.05, tap_height / 2 + 0.25)
+    part.box(METAL1, center - 0.13, tap_metal_bottom, center + 0.13, tap_metal_top)
+    via = tap_metal_top - 0.05 - VIA_SIZE
+    part.box(VIA1, center - VIA_SIZE / 2, via, center + VIA_SIZE / 2, via + VIA_SIZE)
+    part.pin(body, center, via - 0.05, "m2")
+    tap_bottom = 0
+
+    # Add a tap row under a wide strip, because LU.a and LU.b want every part within 20 um of a tie.
+    if width > WIDE_STRIP:
+        assert not bottom_nets, name
+        tap_bottom = -1.0
+        part.box(ACTIV, tap_left, -1.0, width, -0.6)
+        part.box(ACTIV, tap_left, -1.0, -0.5, 0)
+        part.box(METAL1, center - 0.13, -0.93, center + 0.13, tap_metal_bottom)
+        part.box(METAL1, center - 0.13, -0.93, width - 0.07, -0.67)
+        x = center
+        while x + CONT_SIZE / 2 <= width - 0.1:
+            part.box(CONT, x - CONT_SIZE / 2, -0.88, x + CONT_SIZE / 2, -0.72)
+            x += 0.5
+    if kind == "nmos":
+        part.box(PSD, tap_left - 0.1, tap_bottom - 0.1, -0.4, tap_height + 0.1)
+        if tap_bottom:
+            part.box(PSD, tap_left - 0.1, -1.1, width + 0.1, -0.5)
+    else:
+        part.box(PSD, -0.3, -0.3, width + 0.3, finger_width + 0.3)
+        part.box(NWELL, tap_left - 0.4, tap_bottom - 0.4, width + 0.4, max(finger_width, tap_height) + 0.4)
+    return part
+
+
+def mos_device(device):
+    fingers = device["ng"]
+    columns = [device["s"] if index % 2 == 0 else device["d"] for index in range(fingers + 1)]
+    return mos_strip(device["name"], device["kind"], columns, [device["g"]] * fingers,
+                     device["w"] / fingers, device["l"], device["b"])
+
+
+# Poly resistor, drawn as the kit's rppd cell with b=0
+def rppd(device):
+    part = Part(device["name"])
+    width, length = device["w"], device["l"]
+    part.box(GATPOLY, 0, -0.43, width, length + 0.43)
+    part.box(POLYRES, 0, 0, width, length)
+    part.box(SALBLOCK, -0.2, 0, width + 0.2, length)
+    part.box(PSD, -0.18, -0.61, width + 0.18, length + 0.61)
+    part.box(EXTBLOCK, -0.18, -0.61, width + 0.18, 0)
+    part.box(EXTBLOCK, -0.2, 0, width + 0.2, length)
+    part.box(EXTBLOCK, -0.18, length, width + 0.18, length + 0.61)
+    part.box(CONT, 0.07, -0.36, width - 0.07, -0.2)
+    part.box(CONT, 0.07, length + 0.2, width - 0.07, length + 0.36)
+
+    # top head straight up, bottom head out to the right
+    part.box(METAL1, 0.02, length + 0.13, width - 0.02, length + 0.43)
+    part.box(VIA1, width / 2 - VIA_SIZE / 2, length + 0.185, width / 2 + VIA_SIZE / 2, length + 0.375)
+    part.pin(device["a"], width / 2, length + 0.135, "m2")
+    part.box(METAL1, 0.02, -0.43, width + 0.8, -0.13)
+    x = width + 0.6
+    part.box(VIA1, x - VIA_SIZE / 2, -0.375, x + VIA_SIZE / 2, -0.185)
+    part.pin(device["b"], x, -0.425, "m2")
+    return part
+
+
+# MIM capacitor, drawn as the kit's cmim cell, top plate led out on TopMetal1
+def cmim(device):
+    part = Part(device["name"])
+    width, length = device["w"], device["l"]
+    part.box(MIM, 0, 0, width, length)
+    part.box(METAL5, -0.6, -0.6, width + 0.6, length + 0.6)
+    part.box(TOPMETAL1, 0.35, 0.35, width - 0.35, length - 0.35)
+    x = 0.77
+    while x + 0.42 <= width - 0.77 + 1e-6:
+        y = 0.77
+        while y + 0.42 <= length - 0.77 + 1e-6:
+            part.box(VMIM, x, y, x + 0.42, y + 0.42)
+            y += 1.26
+        x += 1.26
+
+    # top plate to an island of Metal5 above the bottom plate
+    middle = width / 2
+    island = length + 1.4
+    part.box(TOPMETAL1, middle - 0.82, length - 0.35, middle + 0.82, island + 0.31 + 0.21 + 0.42)
+    part.box(METAL5, middle - 0.31, island, middle + 0.31, island + 0.62)
+    part.box(TOPVIA1, middle - 0.21, island + 0.1, middle + 0.21, island + 0.52)
+    part.box(VIA4, middle - VIA_SIZE / 2, island + 0.215, middle + VIA_SIZE / 2, island + 0.405)
+    part.box(METAL4, middle - 0.15, island + 0.165, middle + 0.15, island + 0.455)
+    part.pin(device["top"], middle, island + 0.165, "m4")
+
+    # bottom plate from its right margin
+    x = width + 0.3
+    y = length / 2
+    part.box(VIA4, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+    part.pin(device["bottom"], x, y - VIA_SIZE / 2 - 0.05, "m4")
+    return part
+
+
+# Common-centroid array of the input pairs
+def input_array(devices, flipped):
+    """One row of the array: pairs 0 to 3, or 3 to 0 mirrored, with a dummy at each end."""
+    by_name = {device["name"]: device for device in devices}
+    parts = []
+    order = [3, 2, 1, 0] if flipped else [0, 1, 2, 3]
+    for pair in order:
+        a = by_name[f"xpair{pair}.xma"]
+        b = by_name[f"xpair{pair}.xmb"]
+        source = a["s"]
+        columns = [a["d"], source, b["d"], source, a["d"], source, b["d"]]
+        gates = [a["g"], b["g"], b["g"], a["g"], a["g"], b["g"]]
+        if flipped:
+            columns.reverse()
+            gates.reverse()
+        finger_width = a["w"] / a["ng"]
+        parts.append(mos_strip(f"xpair{pair}.unit", "pmos", columns, gates, finger_width, a["l"], source))
+    ends = (order[0], order[-1])
+    dummies = []
+    for pair in ends:
+        source = by_name[f"xpair{pair}.xma"]["s"]
+        finger_width = by_name[f"xpair{pair}.xma"]["w"] / by_name[f"xpair{pair}.xma"]["ng"]
+        dummies.append(mos_strip(f"xpair{pair}.dummy", "pmos", [source, source], [source], finger_width,
+                                 by_name[f"xpair{pair}.xma"]["l"], source))
+    return [dummies[0]] + parts + [dummies[1]]
+
+
+# Placement in rows with a routing channel above each
+class Floor:
+    def __init__(self):
+        self.rows = []
+
+    def add_row(self, parts):
+        self.rows.append(parts)
+
+    def fill(self, parts, width=ROW_WIDTH):
+        row, used = [], 0.0
+        for part in parts:
+            x0, _, x1, _ = part.bbox()
+            if row and used + (x1 - x0) > width:
+                self.rows.append(row)
+                row, used = [], 0.0
+            row.append(part)
+            used += x1 - x0 + PART_GAP
+        if row:
+            self.rows.append(row)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def via_box(cell, layer, x, y):
+    rect(cell, layer, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+
+def build(floor):
+    cell = gdstk.Cell(TOP)
+
+    # rows of the nets, to find the nets that need a spine
+    row_nets = [sorted({pin[0] for part in row for pin in part.pins}) for row in floor.rows]
+    seen = {}
+    for index, nets in enumerate(row_nets):
+        for net in nets:
+            seen.setdefault(net, []).append(index)
+    spines = sorted(net for net, rows in seen.items() if len(rows) > 1 or net in PORTS)
+    spine_x = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(spines)}
+    start_x = 1.0 + len(spines) * SPINE_PITCH + 2.0
+
+    # place each row, then its channel
+    track_y = {}
+    y = 0.0
+    for index, row in enumerate(floor.rows):
+        placed = []
+        x = start_x
+        height = max(part.bbox()[3] - part.bbox()[1] for part in row)
+        for part in row:
+            x0, y0, x1, y1 = part.bbox()
+            dx, dy = x - x0, y - y0
+            for layer, a, b, c, d in part.shapes:
+                rect(cell, layer, a + dx, b + dy, c + dx, d + dy)
+            placed.extend((net, px + dx, py + dy, level) for net, px, py, level in part.pins)
+            x += x1 - x0 + PART_GAP
+        channel = y + height + 0.8
+        nets = row_nets[index]
+        for k, net in enumerate(nets):
+            track_y[(index, net)] = channel + 0.35 + k * TRACK_PITCH
+
+        # straps from each terminal up to its track
+        extent = {}
+        for net, px, py, level in placed:
+            ty = track_y[(index, net)]
+            strap, via = (METAL2, VIA2) if level == "m2" else (METAL4, VIA3)
+            rect(cell, strap, px - 0.1 if level == "m2" else px - 0.15, py, px + 0.1 if level == "m2" else px + 0.15,
+                 ty + VIA_SIZE / 2 + 0.05)
+            via_box(cell, via, px, ty)
+            low, high = extent.get(net, (px, px))
+            extent[net] = (min(low, px), max(high, px))
+
+        # tracks, reaching left to the spine where there is one
+        for net, (low, high) in extent.items():
+            ty = track_y[(index, net)]
+            if net in spine_x:
+                low = spine_x[net]
+                via_box(cell, VIA3, low, ty)
+            rect(cell, METAL3, low - 0.25, ty - TRACK_WIDTH / 2, high + 0.25, ty + TRACK_WIDTH / 2)
+        y = channel + len(nets) * TRACK_PITCH + 0.8
+
+    # spines on Metal4 join the tracks of one net
+    for net in spines:
+        ys = [track_y[(index, net)] for index in seen[net]]
+        x = spine_x[net]
+        rect(cell, METAL4, x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
+
+    # port labels on the spines
+    for net in PORTS:
+        x = spine_x[net]
+        ty = track_y[(seen[net][0], net)]
+        rect(cell, (METAL4[0], PIN_PURPOSE), x - 0.15, ty - 0.15, x + 0.15, ty + 0.15)
+        cell.add(gdstk.Label(net, (x, ty), layer=METAL4[0], texttype=TEXT_PURPOSE))
+    return cell
+
+
+def main(target):
+    devices = flatten()
+    mos = [d for d in devices if d["kind"] in ("nmos", "pmos")]
+    inputs = [d for d in mos if d["name"].endswith((".xma", ".xmb"))]
+    floor = Floor()
+
+    # passives of the amplifier at the bottom
+    floor.fill([cmim(d) for d in devices if d["kind"] == "cmim" and d["name"].startswith("xamp")]
+               + [rppd(d) for d in devices if d["kind"] == "rppd"])
+
+    # amplifier, bias, input array, pair switches, drivers, driver capacitors
+    floor.fill([mos_device(d) for d in mos if d["name"].startswith(("xamp", "xbias"))])
+    floor.add_row(input_array(inputs, flipped=False))
+    floor.add_row(input_array(inputs, flipped=True))
+    floor.fill([mos_device(d) for d in mos if d["name"].startswith("xpair") and d not in inputs])
+    floor.fill([mos_device(d) for d in mos if d["name"].startswith("xdriver")])
+    floor.fill([cmim(d) for d in devices if d["kind"] == "cmim" and d["name"].startswith("xdriver")])
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(build(floor))
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(target)
+    print(f"wrote {target}: {len(mos)} transistors, {len(floor.rows)} rows")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/rota_buffer.gds")
