@@ -36,6 +36,12 @@ layout: build/layout/rota_buffer.gds
 build/layout/rota_buffer.gds: layout/rota_buffer.py
 	python3 layout/rota_buffer.py $@
 
+layout-rules: layout
+	python3 layout/rules.py build/layout/rota_buffer.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_buffer.gds doc/rota_buffer_layout.png
+
 # Tests and sign-off
 unit-test:
 	python3 -m pytest -q tests
