@@ -152,10 +152,14 @@ CONT_SIZE = 0.16
 CONT_PITCH = 0.34
 VIA_SIZE = 0.19
 TAP_WIDTH = 0.4
-PART_GAP = 2.0          # covers NW.b1 (1.8) between wells of different nets
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.7
-ROW_WIDTH = 190.0
+PART_GAP = 0.6
+WELL_GAP = 2.0          # covers NW.b1 (1.8) between wells of different nets
+SAME_WELL_GAP = 0.8     # covers NW.b (0.62)
+PASSIVE_GAP = 1.0
+TRACK_WIDTH = 0.2
+TRACK_PITCH = 0.55
+TRACK_SPACE = 0.35
+ROW_WIDTH = 200.0
 SPINE_PITCH = 0.7
 WIDE_STRIP = 15.0
 
@@ -167,8 +171,10 @@ def snap(value):
 class Part:
     """Shapes of one placed piece in its own coordinates, with the strap start of every terminal."""
 
-    def __init__(self, name):
+    def __init__(self, name, kind="", well=""):
         self.name = name
+        self.kind = kind
+        self.well = well
         self.shapes = []
         self.pins = []
 
@@ -224,7 +230,7 @@ def flatten():
 # Transistor strip
 def mos_strip(name, kind, columns, gates, finger_width, length, body):
     """Fingers in one diffusion, a body tap on the left, gates joined by poly bars above and below."""
-    part = Part(name)
+    part = Part(name, kind, body if kind == "pmos" else "")
     pitch = COLUMN + length
     width = len(columns) * COLUMN + len(gates) * length
     part.box(ACTIV, 0, 0, width, finger_width)
@@ -325,7 +331,7 @@ def mos_device(device):
 
 # Poly resistor, drawn as the kit's rppd cell with b=0
 def rppd(device):
-    part = Part(device["name"])
+    part = Part(device["name"], "rppd")
     width, length = device["w"], device["l"]
     part.box(GATPOLY, 0, -0.43, width, length + 0.43)
     part.box(POLYRES, 0, 0, width, length)
@@ -348,9 +354,28 @@ def rppd(device):
     return part
 
 
+def rppd_across(device):
+    """The same resistor laid along a row, both heads led up."""
+    part = Part(device["name"], "rppd")
+    width, length = device["w"], device["l"]
+    part.box(GATPOLY, -0.43, 0, length + 0.43, width)
+    part.box(POLYRES, 0, 0, length, width)
+    part.box(SALBLOCK, 0, -0.2, length, width + 0.2)
+    part.box(PSD, -0.61, -0.18, length + 0.61, width + 0.18)
+    part.box(EXTBLOCK, -0.61, -0.18, 0, width + 0.18)
+    part.box(EXTBLOCK, 0, -0.2, length, width + 0.2)
+    part.box(EXTBLOCK, length, -0.18, length + 0.61, width + 0.18)
+    for x, net in ((-0.28, device["a"]), (length + 0.28, device["b"])):
+        part.box(CONT, x - 0.08, 0.07, x + 0.08, width - 0.07)
+        part.box(METAL1, x - 0.15, 0.02, x + 0.15, width - 0.02)
+        part.box(VIA1, x - VIA_SIZE / 2, width / 2 - VIA_SIZE / 2, x + VIA_SIZE / 2, width / 2 + VIA_SIZE / 2)
+        part.pin(net, x, width / 2 - VIA_SIZE / 2 - 0.05, "m2")
+    return part
+
+
 # MIM capacitor, drawn as the kit's cmim cell, top plate led out on TopMetal1
 def cmim(device):
-    part = Part(device["name"])
+    part = Part(device["name"], "cmim")
     width, length = device["w"], device["l"]
     part.box(MIM, 0, 0, width, length)
     part.box(METAL5, -0.6, -0.6, width + 0.6, length + 0.6)
@@ -409,6 +434,14 @@ def input_array(devices, flipped):
 
 
 # Placement in rows with a routing channel above each
+def gap(left, right):
+    if "rppd" in (left.kind, right.kind) or "cmim" in (left.kind, right.kind):
+        return PASSIVE_GAP if left.kind != "cmim" or right.kind != "cmim" else WELL_GAP
+    if left.kind == right.kind == "pmos":
+        return SAME_WELL_GAP if left.well == right.well else WELL_GAP
+    return PART_GAP
+
+
 class Floor:
     def __init__(self):
         self.rows = []
@@ -424,7 +457,7 @@ class Floor:
                 self.rows.append(row)
                 row, used = [], 0.0
             row.append(part)
-            used += x1 - x0 + PART_GAP
+            used += x1 - x0 + WELL_GAP
         if row:
             self.rows.append(row)
 
@@ -437,70 +470,132 @@ def via_box(cell, layer, x, y):
     rect(cell, layer, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
 
+def place_rows(floor):
+    """Set the x of every part and return each row's parts with offsets and its pins."""
+    rows = []
+    for row in floor.rows:
+        x, previous, placed, pins = 0.0, None, [], []
+        for part in row:
+            x0, y0, x1, _ = part.bbox()
+            if previous is not None:
+                x += gap(previous, part)
+            dx = x - x0
+            placed.append((part, dx, -y0))
+            pins.extend((net, px + dx, py - y0, level) for net, px, py, level in part.pins)
+            x += x1 - x0
+            previous = part
+        height = max(part.bbox()[3] - part.bbox()[1] for part in row)
+        rows.append({"parts": placed, "pins": pins, "height": height, "width": x})
+    return rows
+
+
+def choose_spines(rows):
+    """Give every net that spans rows a Metal4 spine near its pins, clear of other spines and capacitor straps."""
+    spans = {}
+    for index, row in enumerate(rows):
+        for net, x, _, _ in row["pins"]:
+            spans.setdefault(net, {"rows": set(), "xs": []})
+            spans[net]["rows"].add(index)
+            spans[net]["xs"].append(x)
+    blocked = [[x for _, x, _, level in row["pins"] if level == "m4"] for row in rows]
+    width = max(row["width"] for row in rows)
+    placed = []
+    spine_x = {}
+    multi = [net for net, span in spans.items() if len(span["rows"]) > 1]
+    for net in sorted(multi, key=lambda n: -(max(spans[n]["rows"]) - min(spans[n]["rows"]))):
+        low, high = min(spans[net]["rows"]), max(spans[net]["rows"])
+        xs = sorted(spans[net]["xs"])
+        centre = xs[len(xs) // 2]
+        for step in range(4000):
+            x = snap(centre + (step + 1) // 2 * (1 if step % 2 else -1) * 0.35)
+            if x < 0.5 or x > width:
+                continue
+            if any(abs(x - other) < SPINE_PITCH and not (high < a or low > b) for other, a, b in placed):
+                continue
+            if any(abs(x - strap) < SPINE_PITCH for index in range(low, high + 1) for strap in blocked[index]):
+                continue
+            break
+        else:
+            raise RuntimeError(f"no room for the spine of {net}")
+        placed.append((x, low, high))
+        spine_x[net] = x
+    return spans, spine_x
+
+
+def pack_tracks(intervals):
+    """Left-edge packing: nets whose extents do not meet share a track."""
+    tracks, assigned = [], {}
+    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(tracks):
+            if end + TRACK_SPACE <= low:
+                tracks[index] = high
+                assigned[net] = index
+                break
+        else:
+            assigned[net] = len(tracks)
+            tracks.append(high)
+    return assigned, len(tracks)
+
+
 def build(floor):
     cell = gdstk.Cell(TOP)
+    rows = place_rows(floor)
+    spans, spine_x = choose_spines(rows)
 
-    # rows of the nets, to find the nets that need a spine
-    row_nets = [sorted({pin[0] for part in row for pin in part.pins}) for row in floor.rows]
-    seen = {}
-    for index, nets in enumerate(row_nets):
-        for net in nets:
-            seen.setdefault(net, []).append(index)
-    spines = sorted(net for net, rows in seen.items() if len(rows) > 1 or net in PORTS)
-    spine_x = {net: 1.0 + index * SPINE_PITCH for index, net in enumerate(spines)}
-    start_x = 1.0 + len(spines) * SPINE_PITCH + 2.0
-
-    # place each row, then its channel
-    track_y = {}
     y = 0.0
-    for index, row in enumerate(floor.rows):
-        placed = []
-        x = start_x
-        height = max(part.bbox()[3] - part.bbox()[1] for part in row)
-        for part in row:
-            x0, y0, x1, y1 = part.bbox()
-            dx, dy = x - x0, y - y0
+    track_y, track_extent = {}, {}
+    for index, row in enumerate(rows):
+        # shapes of the parts
+        for part, dx, dy in row["parts"]:
             for layer, a, b, c, d in part.shapes:
-                rect(cell, layer, a + dx, b + dy, c + dx, d + dy)
-            placed.extend((net, px + dx, py + dy, level) for net, px, py, level in part.pins)
-            x += x1 - x0 + PART_GAP
-        channel = y + height + 0.8
-        nets = row_nets[index]
-        for k, net in enumerate(nets):
-            track_y[(index, net)] = channel + 0.35 + k * TRACK_PITCH
+                rect(cell, layer, a + dx, b + dy + y, c + dx, d + dy + y)
 
-        # straps from each terminal up to its track
-        extent = {}
-        for net, px, py, level in placed:
-            ty = track_y[(index, net)]
-            strap, via = (METAL2, VIA2) if level == "m2" else (METAL4, VIA3)
-            rect(cell, strap, px - 0.1 if level == "m2" else px - 0.15, py, px + 0.1 if level == "m2" else px + 0.15,
-                 ty + VIA_SIZE / 2 + 0.05)
-            via_box(cell, via, px, ty)
-            low, high = extent.get(net, (px, px))
-            extent[net] = (min(low, px), max(high, px))
-
-        # tracks, reaching left to the spine where there is one
-        for net, (low, high) in extent.items():
-            ty = track_y[(index, net)]
+        # tracks of the channel
+        intervals = {}
+        for net, x, _, _ in row["pins"]:
+            low, high = intervals.get(net, (x, x))
+            intervals[net] = (min(low, x), max(high, x))
+        for net in intervals:
+            low, high = intervals[net]
             if net in spine_x:
-                low = spine_x[net]
-                via_box(cell, VIA3, low, ty)
-            rect(cell, METAL3, low - 0.25, ty - TRACK_WIDTH / 2, high + 0.25, ty + TRACK_WIDTH / 2)
-        y = channel + len(nets) * TRACK_PITCH + 0.8
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+            centre = (low + high) / 2
+            intervals[net] = (min(low - 0.15, centre - 0.4), max(high + 0.15, centre + 0.4))
+        assigned, count = pack_tracks(intervals)
+        channel = y + row["height"] + 0.8
+        for net, track in assigned.items():
+            track_y[(index, net)] = channel + 0.3 + track * TRACK_PITCH
+            track_extent[(index, net)] = intervals[net]
 
-    # spines on Metal4 join the tracks of one net
-    for net in spines:
-        ys = [track_y[(index, net)] for index in seen[net]]
-        x = spine_x[net]
+        # straps from each terminal to its track
+        for net, px, py, level in row["pins"]:
+            py += y
+            ty = track_y[(index, net)]
+            strap, via, half = (METAL2, VIA2, 0.1) if level == "m2" else (METAL4, VIA3, 0.15)
+            rect(cell, strap, px - half, min(py, ty - 0.145), px + half, max(py + 0.3, ty + 0.145))
+            via_box(cell, via, px, ty)
+        for net, (low, high) in intervals.items():
+            ty = track_y[(index, net)]
+            rect(cell, METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
+            if net in spine_x:
+                via_box(cell, VIA3, spine_x[net], ty)
+        y = channel + 0.3 + count * TRACK_PITCH + 0.8
+
+    # spines on Metal4
+    for net, x in spine_x.items():
+        ys = [track_y[(index, net)] for index in spans[net]["rows"]]
         rect(cell, METAL4, x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
 
-    # port labels on the spines
+    # port labels, on the spine or else on the track
     for net in PORTS:
-        x = spine_x[net]
-        ty = track_y[(seen[net][0], net)]
-        rect(cell, (METAL4[0], PIN_PURPOSE), x - 0.15, ty - 0.15, x + 0.15, ty + 0.15)
-        cell.add(gdstk.Label(net, (x, ty), layer=METAL4[0], texttype=TEXT_PURPOSE))
+        index = min(spans[net]["rows"])
+        ty = track_y[(index, net)]
+        if net in spine_x:
+            x, layer = spine_x[net], METAL4
+        else:
+            x, layer = track_extent[(index, net)][0] + 0.3, METAL3
+        rect(cell, (layer[0], PIN_PURPOSE), x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+        cell.add(gdstk.Label(net, (x, ty), layer=layer[0], texttype=TEXT_PURPOSE))
     return cell
 
 
@@ -510,17 +605,34 @@ def main(target):
     inputs = [d for d in mos if d["name"].endswith((".xma", ".xmb"))]
     floor = Floor()
 
-    # passives of the amplifier at the bottom
-    floor.fill([cmim(d) for d in devices if d["kind"] == "cmim" and d["name"].startswith("xamp")]
-               + [rppd(d) for d in devices if d["kind"] == "rppd"])
+    def block(prefix):
+        return [d for d in devices if d["name"].startswith(prefix)]
 
-    # amplifier, bias, input array, pair switches, drivers, driver capacitors
-    floor.fill([mos_device(d) for d in mos if d["name"].startswith(("xamp", "xbias"))])
+    def draw(device):
+        if device["kind"] == "cmim":
+            return cmim(device)
+        if device["kind"] == "rppd":
+            return rppd(device) if device["l"] < 10 else rppd_across(device)
+        return mos_device(device)
+
+    # amplifier capacitors, amplifier and bias
+    floor.fill([draw(d) for d in block("xamp") if d["kind"] == "cmim" or d["name"] == "xamp.xrzero"])
+    floor.fill([draw(d) for d in block("xamp") + block("xbias")
+                if d["kind"] in ("nmos", "pmos") or d["name"] in ("xamp.xrtop", "xamp.xrbottom")])
+
+    # switches of pairs 0 and 1, the input array, switches of pairs 2 and 3
+    def switches(pairs):
+        return [mos_device(d) for d in mos for pair in pairs
+                if d["name"].startswith(f"xpair{pair}.") and d not in inputs]
+
+    floor.fill(switches([0, 1]))
     floor.add_row(input_array(inputs, flipped=False))
     floor.add_row(input_array(inputs, flipped=True))
-    floor.fill([mos_device(d) for d in mos if d["name"].startswith("xpair") and d not in inputs])
-    floor.fill([mos_device(d) for d in mos if d["name"].startswith("xdriver")])
-    floor.fill([cmim(d) for d in devices if d["kind"] == "cmim" and d["name"].startswith("xdriver")])
+    floor.fill(switches([2, 3]))
+
+    # each driver in a row of its own, every capacitor beside its stage
+    for index in range(4):
+        floor.add_row([draw(d) for d in block(f"xdriver{index}.")])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(build(floor))
