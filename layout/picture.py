@@ -17,11 +17,12 @@ def main(gds, png, width=900):
     view.load_layout(gds)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
 
     # keep the aspect of the cell
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print(f"wrote {png}: {width} x {height} pixels")
 

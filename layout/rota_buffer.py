@@ -489,6 +489,20 @@ def place_rows(floor):
     return rows
 
 
+def shortest(rows, net):
+    """Spine position that adds the least track length over the rows of the net."""
+    extents = []
+    for row in rows:
+        xs = [x for name, x, _, _ in row["pins"] if name == net]
+        if xs:
+            extents.append((min(xs), max(xs)))
+
+    def added(x):
+        return sum(max(0.0, x - high) + max(0.0, low - x) for low, high in extents)
+
+    return min((x for extent in extents for x in extent), key=added)
+
+
 def choose_spines(rows):
     """Give every net that spans rows a Metal4 spine near its pins, clear of other spines and capacitor straps."""
     spans = {}
@@ -504,8 +518,7 @@ def choose_spines(rows):
     multi = [net for net, span in spans.items() if len(span["rows"]) > 1]
     for net in sorted(multi, key=lambda n: -(max(spans[n]["rows"]) - min(spans[n]["rows"]))):
         low, high = min(spans[net]["rows"]), max(spans[net]["rows"])
-        xs = sorted(spans[net]["xs"])
-        centre = xs[len(xs) // 2]
+        centre = shortest(rows, net)
         for step in range(4000):
             x = snap(centre + (step + 1) // 2 * (1 if step % 2 else -1) * 0.35)
             if x < 0.5 or x > width:
@@ -631,8 +644,9 @@ def main(target):
     floor.fill(switches([2, 3]))
 
     # each driver in a row of its own, every capacitor beside its stage
+    # Reverse the driver, so that its output stages sit on the left above the pairs.
     for index in range(4):
-        floor.add_row([draw(d) for d in block(f"xdriver{index}.")])
+        floor.add_row([draw(d) for d in reversed(block(f"xdriver{index}."))])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(build(floor))
