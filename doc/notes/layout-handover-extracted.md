@@ -6,7 +6,7 @@ A hand-over of the whole rota_buffer from pair 0 to pair 1 at tt on nominal devi
 
 ## Cause
 
-This is not settled. The wiring adds 44 to 48 fF to each load ramp (gl0 to gl3), next to a ramp capacitor of about 70 fF, and 22 to 40 fF to each dump ramp (gd0 to gd3), which changes the timing of the crossfade. The pairs also differ: pairs 1 and 3 carry about 14 fF more on gd, gin, grest, tailn, tailp and csrest than pairs 0 and 2, because their switches sit further from the driver outputs.
+This is not settled. The wiring adds 44 to 48 fF to each load ramp (gl0 to gl3), next to a ramp capacitor of about 70 fF, and 22 to 40 fF to each dump ramp (gd0 to gd3), which changes the timing of the crossfade. The pairs also differ: pairs 1 and 3 carry 14 to 21 fF more on gd, gin, grest, tailn, tailp and csrest than pairs 0 and 2, because their switches sit further from the driver outputs.
 
 ## Tried
 
