@@ -235,7 +235,7 @@ def mos_strip(name, kind, columns, gates, finger_width, length, body):
     width = len(columns) * COLUMN + len(gates) * length
     part.box(ACTIV, 0, 0, width, finger_width)
 
-    # source and drain columns
+    # draw the source and drain columns
     count = max(1, int((finger_width - 0.14 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
     span = (count - 1) * CONT_PITCH + CONT_SIZE
     first = (finger_width - span) / 2
@@ -254,7 +254,7 @@ def mos_strip(name, kind, columns, gates, finger_width, length, body):
     for index, net in enumerate(columns):
         contact_column(index * pitch + COLUMN / 2, net)
 
-    # gates and their bars
+    # join the gates on their bars
     top_net = gates[0]
     bottom_nets = {net for net in gates if net != top_net}
     assert len(bottom_nets) <= 1, name
@@ -281,7 +281,7 @@ def mos_strip(name, kind, columns, gates, finger_width, length, body):
         net = bottom_nets.pop()
         gate_contact(net, width + 1.0, bottom_bar, [i for i, n in enumerate(gates) if n == net])
 
-    # body tap and implants
+    # add the body tap and the implants
     tap_height = max(finger_width, 0.5)
     tap_left = -0.5 - TAP_WIDTH
     part.box(ACTIV, tap_left, 0, -0.5, tap_height)
@@ -343,7 +343,7 @@ def rppd(device):
     part.box(CONT, 0.07, -0.36, width - 0.07, -0.2)
     part.box(CONT, 0.07, length + 0.2, width - 0.07, length + 0.36)
 
-    # top head straight up, bottom head out to the right
+    # lead the top head up and the bottom head out to the right
     part.box(METAL1, 0.02, length + 0.13, width - 0.02, length + 0.43)
     part.box(VIA1, width / 2 - VIA_SIZE / 2, length + 0.185, width / 2 + VIA_SIZE / 2, length + 0.375)
     part.pin(device["a"], width / 2, length + 0.135, "m2")
@@ -388,7 +388,7 @@ def cmim(device):
             y += 1.26
         x += 1.26
 
-    # top plate to an island of Metal5 above the bottom plate
+    # lead the top plate to an island of Metal5 above the bottom plate
     middle = width / 2
     island = length + 1.4
     part.box(TOPMETAL1, middle - 0.82, length - 0.35, middle + 0.82, island + 0.31 + 0.21 + 0.42)
@@ -398,7 +398,7 @@ def cmim(device):
     part.box(METAL4, middle - 0.15, island + 0.165, middle + 0.15, island + 0.455)
     part.pin(device["top"], middle, island + 0.165, "m4")
 
-    # bottom plate from its right margin
+    # take the bottom plate from its right margin
     x = width + 0.3
     y = length / 2
     part.box(VIA4, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
@@ -558,12 +558,12 @@ def build(floor):
     y = 0.0
     track_y, track_extent = {}, {}
     for index, row in enumerate(rows):
-        # shapes of the parts
+        # copy the shapes of the parts
         for part, dx, dy in row["parts"]:
             for layer, a, b, c, d in part.shapes:
                 rect(cell, layer, a + dx, b + dy + y, c + dx, d + dy + y)
 
-        # tracks of the channel
+        # pack the tracks of the channel
         intervals = {}
         for net, x, _, _ in row["pins"]:
             low, high = intervals.get(net, (x, x))
@@ -580,7 +580,7 @@ def build(floor):
             track_y[(index, net)] = channel + 0.3 + track * TRACK_PITCH
             track_extent[(index, net)] = intervals[net]
 
-        # straps from each terminal to its track
+        # lead each terminal up to its track
         for net, px, py, level in row["pins"]:
             py += y
             ty = track_y[(index, net)]
@@ -594,12 +594,12 @@ def build(floor):
                 via_box(cell, VIA3, spine_x[net], ty)
         y = channel + 0.3 + count * TRACK_PITCH + 0.8
 
-    # spines on Metal4
+    # draw the spines on Metal4
     for net, x in spine_x.items():
         ys = [track_y[(index, net)] for index in spans[net]["rows"]]
         rect(cell, METAL4, x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
 
-    # port labels, on the spine or else on the track
+    # label the ports on their spines, or else on their tracks
     for net in PORTS:
         index = min(spans[net]["rows"])
         ty = track_y[(index, net)]
@@ -628,12 +628,12 @@ def main(target):
             return rppd(device) if device["l"] < 10 else rppd_across(device)
         return mos_device(device)
 
-    # amplifier capacitors, amplifier and bias
+    # place the amplifier capacitors, the amplifier and the bias
     floor.fill([draw(d) for d in block("xamp") if d["kind"] == "cmim" or d["name"] == "xamp.xrzero"])
     floor.fill([draw(d) for d in block("xamp") + block("xbias")
                 if d["kind"] in ("nmos", "pmos") or d["name"] in ("xamp.xrtop", "xamp.xrbottom")])
 
-    # switches of pairs 0 and 1, the input array, switches of pairs 2 and 3
+    # place the switches of pairs 0 and 1, the input array, then the switches of pairs 2 and 3
     def switches(pairs):
         return [mos_device(d) for d in mos for pair in pairs
                 if d["name"].startswith(f"xpair{pair}.") and d not in inputs]
@@ -643,7 +643,7 @@ def main(target):
     floor.add_row(input_array(inputs, flipped=True))
     floor.fill(switches([2, 3]))
 
-    # each driver in a row of its own, every capacitor beside its stage
+    # give each driver a row of its own, every capacitor beside its stage
     # Reverse the driver, so that its output stages sit on the left above the pairs.
     for index in range(4):
         floor.add_row([draw(d) for d in reversed(block(f"xdriver{index}."))])
