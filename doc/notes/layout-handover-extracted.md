@@ -6,8 +6,18 @@ A hand-over of the whole rota_buffer from pair 0 to pair 1 at tt on nominal devi
 
 ## Cause
 
-This is not settled. The wiring adds 44 to 48 fF to each load ramp (gl0 to gl3), next to a ramp capacitor of about 70 fF, and 22 to 40 fF to each dump ramp (gd0 to gd3), which changes the timing of the crossfade. The pairs also differ: pairs 1 and 3 carry 14 to 21 fF more on gd, gin, grest, tailn, tailp and csrest than pairs 0 and 2, because their switches sit further from the driver outputs.
+This is not settled. Runs of the same deck on copies of the extracted netlist with some wiring capacitors taken out point at the analog nodes of the pairs rather than at the drivers.
+
+| Wiring taken out | Output step, up and down |
+| --- | --- |
+| None | +2.01 mV, -0.39 mV |
+| gl0 to gl3 and gd0 to gd3 | +1.73 mV, -0.53 mV |
+| pda, pdb, DA and DB | +1.20 mV, -0.69 mV |
+| source, tail, gatea, gateb, FB, INP and VREST | +1.14 mV, -0.50 mV |
+| Every pair node, DA, DB, FB, OUT, VBP, INP and VREST | +0.63 mV, -0.49 mV |
+
+The common source of each pair carries 44 to 59 fF of wiring and each pair drain 26 to 43 fF, because the input array and the switches sit in different rows and meet through spines and tracks. The incoming pair's source and drains must charge that wiring at each hand-over. The wiring of the driver outputs also differs between pairs: pairs 1 and 3 carry 14 to 21 fF more on gd, gin, grest, tailn, tailp and csrest than pairs 0 and 2, because their switches sit further from the driver outputs.
 
 ## Tried
 
-Interleaving the switches of two pairs device by device brought the driver outputs of the four pairs closer together, but the spike grew to +1.95 mV and -2.57 mV, so the change was taken back. A fix most likely needs the ramp and delay capacitors of the drivers to be sized with the extracted wiring counted, which is a change of the schematic.
+Interleaving the switches of two pairs device by device brought the driver outputs of the four pairs closer together, but the spike grew to +1.95 mV and -2.57 mV, so the change was taken back. A fix most likely needs the drain and source switches drawn inside the input array, next to the strips of their own pair, so that the pair nodes stay short.
