@@ -2,7 +2,7 @@
 
 .PHONY: all logic logic-test gmid layout layout-rules layout-picture unit-test pending signoff test typical
 
-all: logic gmid
+all: logic gmid layout
 
 # Logic
 # The co-simulation image has rota_ring_cosim as its only root, because d_cosim
@@ -52,8 +52,9 @@ pending:
 
 signoff: all
 	signoff run signoff/rota.toml
+	signoff run signoff/rota_buffer.toml
 
-test: all unit-test pending signoff
+test: all unit-test layout-rules pending signoff
 
 # Every bench at the typical corner, nominal devices
 BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handover logic
