@@ -1,9 +1,11 @@
-* rota buffer loop gain
+* rota buffer loop gain bench, schematic only
 .include $ROOT/spice/rota_buffer.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 
+* The loops are broken inside the cell, so this bench simulates the schematic whatever
+* layout is listed.
 * Two copies of the buffer are built from its own blocks, one frozen on pair 0 and one
 * held half way through the hand-over from pair 0 to pair 1. Each loop is broken between
 * the divider tap and the gates of its pairs, where the gates load the tap with a few

@@ -1,4 +1,4 @@
-* rota buffer hand-over bench
+* rota buffer hand-over tail bench, schematic only
 .include $ROOT/spice/rota_buffer.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -29,6 +29,8 @@ xbuf2 en2 0 vdd 0 sg13g2_buf_1
 xbuf3 en3 0 vdd 0 sg13g2_buf_1
 
 * buffer built from its own blocks, with ammeters between the pairs and the shared load
+* The ammeters need the inner subcircuits, so this bench simulates the schematic whatever
+* layout is listed. The handover bench measures the listed cell.
 xbias vdd 0 ib vbp vbn_driver vbp_driver rota_buffer_bias
 xdriver0 vdd 0 en0 vbn_driver vbp_driver tailn0 tailp0 csrest0 gin0 grest0 gl0 gd0 rota_buffer_driver
 xdriver1 vdd 0 en1 vbn_driver vbp_driver tailn1 tailp1 csrest1 gin1 grest1 gl1 gd1 rota_buffer_driver

@@ -249,7 +249,7 @@ def test_post_rotate_takes_the_worst_of_several_windows(tmp_path, order):
 
 # hand-over spike and tail step
 
-def handover_table(path, spike=0.0, pulse_height=0.0, pulse_width=0.0, level=0.6, current=6e-6):
+def handover_table(path, spike=0.0, pulse_height=0.0, pulse_width=0.0, level=0.6, current=6e-6, tail=True):
     step = 0.2e-9
     time = [index * step for index in range(int(4.5e-6 / step) + 1)]
     out = []
@@ -258,7 +258,10 @@ def handover_table(path, spike=0.0, pulse_height=0.0, pulse_width=0.0, level=0.6
         delay = moment - 3.1e-6
         out.append(level + (spike * max(0.0, 1 - abs(delay) / 50e-9)))
         load.append(current * (1 + (pulse_height if 3.5e-6 <= moment < 3.5e-6 + pulse_width else 0.0)))
-    write_signals(path, time, out, load)
+    if tail:
+        write_signals(path, time, out, load)
+    else:
+        write_signals(path, time, out)
 
 
 HANDOVER_ARGS = ["handover.txt", "--settled", "2.5e-6", "3e-6", "--during", "3e-6", "4.2e-6", "--after", "4.2e-6", "4.5e-6"]
@@ -271,15 +274,22 @@ HANDOVER_ARGS = ["handover.txt", "--settled", "2.5e-6", "3e-6", "--during", "3e-
 ])
 def test_post_handover_known_answers(tmp_path, spike, height, width, expected_spike, expected_step):
     handover_table(tmp_path / "handover.txt", spike=spike, pulse_height=height, pulse_width=width)
-    result = run_post("post_handover.py", tmp_path, *HANDOVER_ARGS)
+    result = run_post("post_handover.py", tmp_path, *HANDOVER_ARGS, "--tail")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["spike_mv"] == pytest.approx(expected_spike, rel=0.01)
     assert values["tail_step_pct"] == pytest.approx(expected_step, rel=0.01)
 
 
+def test_post_handover_spike_from_the_output_alone(tmp_path):
+    handover_table(tmp_path / "handover.txt", spike=2e-3, tail=False)
+    result = run_post("post_handover.py", tmp_path, *HANDOVER_ARGS)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx({"spike_mv": 2.0}, rel=0.01)
+
+
 def test_post_handover_refuses_an_unsettled_output(tmp_path):
-    handover_table(tmp_path / "handover.txt", level=0.4)
+    handover_table(tmp_path / "handover.txt", level=0.4, tail=False)
     result = run_post("post_handover.py", tmp_path, *HANDOVER_ARGS)
     assert result.returncode != 0 and "before the hand-over" in result.stderr
     assert "spike_mv" not in result.stdout
@@ -289,5 +299,5 @@ def test_post_handover_refuses_an_uneven_grid(tmp_path):
     time = [0.0, 1e-9, 3e-9, 4e-9] + [5e-9 + index * 1e-9 for index in range(5000)]
     write_signals(tmp_path / "handover.txt", time, [0.6] * len(time), [6e-6] * len(time))
     result = run_post("post_handover.py", tmp_path, "handover.txt", "--settled", "1e-9", "2e-6",
-                      "--during", "2e-6", "3e-6", "--after", "3e-6", "4e-6")
+                      "--during", "2e-6", "3e-6", "--after", "3e-6", "4e-6", "--tail")
     assert result.returncode != 0 and "uniform" in result.stderr
