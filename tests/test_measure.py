@@ -301,3 +301,46 @@ def test_post_handover_refuses_an_uneven_grid(tmp_path):
     result = run_post("post_handover.py", tmp_path, "handover.txt", "--settled", "1e-9", "2e-6",
                       "--during", "2e-6", "3e-6", "--after", "3e-6", "4e-6", "--tail")
     assert result.returncode != 0 and "uniform" in result.stderr
+
+
+# step overshoot
+
+def step_table(path, damping=1.0, height=2e-3, level=0.6):
+    """Second-order step response at 2 MHz, which overshoots by exp(-pi z / sqrt(1 - z^2))."""
+    step = 1e-9
+    natural = 2 * math.pi * 2e6
+    time = [index * step for index in range(int(4e-6 / step) + 1)]
+    out = []
+    for moment in time:
+        delay = max(0.0, moment - 1e-6)
+        if damping < 1:
+            damped = natural * math.sqrt(1 - damping ** 2)
+            shape = math.cos(damped * delay) + damping / math.sqrt(1 - damping ** 2) * math.sin(damped * delay)
+            response = 1 - math.exp(-damping * natural * delay) * shape
+        else:
+            response = 1 - (1 + natural * delay) * math.exp(-natural * delay)
+        out.append(level + height * response)
+    write_signals(path, time, out)
+
+
+@pytest.mark.parametrize("height", [2e-3, -2e-3])
+def test_post_step_known_answer(tmp_path, height):
+    step_table(tmp_path / "buffer_step.txt", height=height)
+    result = run_post("post_step.py", tmp_path, "buffer_step.txt", "--step", "1e-6", "3.9e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_step_overshoot_of_second_order_loop(tmp_path):
+    step_table(tmp_path / "buffer_step.txt", damping=0.42)
+    result = run_post("post_step.py", tmp_path, "buffer_step.txt", "--step", "1e-6", "3.9e-6")
+    assert result.returncode == 0, result.stderr
+    expected = 100 * math.exp(-math.pi * 0.42 / math.sqrt(1 - 0.42 ** 2))
+    assert figures(result.stdout)["overshoot_pct"] == pytest.approx(expected, abs=0.2)
+
+
+def test_post_step_refuses_a_missing_step(tmp_path):
+    step_table(tmp_path / "buffer_step.txt", height=0.0)
+    result = run_post("post_step.py", tmp_path, "buffer_step.txt", "--step", "1e-6", "3.9e-6")
+    assert result.returncode != 0 and "too little" in result.stderr
+    assert "overshoot_pct" not in result.stdout
