@@ -44,7 +44,7 @@ signoff: all
 test: all unit-test pending signoff
 
 # Every bench at the typical corner, nominal devices
-BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handover handover_tail buffer_rotate logic
+BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/rota.toml $$bench --corner tt --samples 0; done

@@ -22,9 +22,13 @@ The bias block has a second pair of diodes, 1 uA each way at the same densities 
 | 2 | driver bias lines, two-stage driver, slow pull-up | handover, tt | spike_mv 0.40, tail_step_pct 5.7 |
 | 2 | driver bias lines, two-stage driver, slow pull-up | rotate, tt | ripple_mv 0.78, vout_mv 598.3 |
 | 2 | driver bias lines, two-stage driver, slow pull-up | rotate, slow_cold, 16 mismatch samples | ripple_mv 1.94 to 9.97, 3 samples above 6 |
+| 3 | attempt 2 with drain switches 16 um by 1 um (one finger) | rotate, slow_cold, sample 15 | ripple_mv 2.86 (9.97 with attempt 2) |
+| 3 | attempt 2 with drain switches 16 um by 1 um (two fingers) | handover, tt, slow_cold, fast_hot | spike_mv 3.20, 0.98, 4.60, tail_step_pct 71.1, 38.5, 75.5 |
+| 4 | attempt 2 with drain switches 8 um by 2 um | handover, tt | spike_mv 2.34, tail_step_pct 53.4 |
+| 5 | attempt 2 with drain switches 8 um by 1 um | handover, tt | spike_mv 1.10, tail_step_pct 30.8 |
 
 The other figures are schematic figures on nominal devices.
 
 ## Open with mismatch
 
-With mismatch at slow_cold, the settled output of the four pairs differs by only 1.2 to 2.7 mV in the two worst samples (15 and 3), inside the 3.5 mV budget for offset steps. The ripple comes from single hand-overs with spikes of 4 to 6.5 mV, each at the same hand-over in every rotation. The likely cause is that the load shares of the two pairs no longer add up to one tail during the crossfade, through the threshold mismatch of the 4 um by 0.25 um drain switches (a few mV against a split that changes by a factor of e for about 26 mV at -40 C) and the skew between the delay stages of two drivers. This has not been confirmed by a run of one sample with its switches or delays matched, and the nominal rotate run has been made at tt only.
+With mismatch at slow_cold, the settled output of the four pairs differs by only 1.2 to 2.7 mV in the two worst samples (15 and 3), inside the 3.5 mV budget for offset steps. The ripple comes from single hand-overs with spikes of 4 to 6.5 mV, each at the same hand-over in every rotation. The likely cause is that the load shares of the two pairs no longer add up to one tail during the crossfade, through the threshold mismatch of the 4 um by 0.25 um drain switches (a few mV against a split that changes by a factor of e for about 26 mV at -40 C) and the skew between the delay stages of two drivers. The drain switch part has since been confirmed on sample 15 at slow_cold (see Buffer: drain switch mismatch in mid-crossfade). Attempts 3 to 5 cut the ripple of that sample but break the hand-over tail row, so none of them is in the netlist. The delay skew between two drivers has not been tested on its own.
