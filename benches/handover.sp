@@ -28,30 +28,17 @@ xbuf1 en1 en1_a vdd 0 sg13g2_buf_1
 xbuf2 en2 0 vdd 0 sg13g2_buf_1
 xbuf3 en3 0 vdd 0 sg13g2_buf_1
 
-* buffer built from its own blocks, with ammeters between the pairs and the shared load
-xbias vdd 0 ib vbp vbn_driver vbp_driver rota_buffer_bias
-xdriver0 vdd 0 en0 vbn_driver vbp_driver tailn0 tailp0 csrest0 gin0 grest0 gl0 gd0 rota_buffer_driver
-xdriver1 vdd 0 en1 vbn_driver vbp_driver tailn1 tailp1 csrest1 gin1 grest1 gl1 gd1 rota_buffer_driver
-xdriver2 vdd 0 en2 vbn_driver vbp_driver tailn2 tailp2 csrest2 gin2 grest2 gl2 gd2 rota_buffer_driver
-xdriver3 vdd 0 en3 vbn_driver vbp_driver tailn3 tailp3 csrest3 gin3 grest3 gl3 gd3 rota_buffer_driver
-xpair0 vdd 0 inp fb vrest vbp dapairs dbpairs tailn0 tailp0 csrest0 gin0 grest0 gl0 gd0 rota_buffer_pair
-xpair1 vdd 0 inp fb vrest vbp dapairs dbpairs tailn1 tailp1 csrest1 gin1 grest1 gl1 gd1 rota_buffer_pair
-xpair2 vdd 0 inp fb vrest vbp dapairs dbpairs tailn2 tailp2 csrest2 gin2 grest2 gl2 gd2 rota_buffer_pair
-xpair3 vdd 0 inp fb vrest vbp dapairs dbpairs tailn3 tailp3 csrest3 gin3 grest3 gl3 gd3 rota_buffer_pair
-vload_a dapairs da 0
-vload_b dbpairs db 0
-xamp vdd 0 vbp da db out fb rota_buffer_amp
+xdut vdd 0 inp out vrest ib en0 en1 en2 en3 rota_buffer
 
 * customer load
 xcload out 0 cap_cmim w=58u l=58u
 
 .control
-save v(out) i(vload_a) i(vload_b)
+save v(out)
 tran 0.2n 4.5u
 
 * put the run on a uniform 0.2 ns grid for the post script
-linearize v(out) i(vload_a) i(vload_b)
-let load = i(vload_a) + i(vload_b)
-wrdata handover.txt v(out) load
+linearize v(out)
+wrdata handover.txt v(out)
 .endc
 .end
