@@ -19,7 +19,7 @@ def run_folder():
     return pathlib.Path(folder)
 
 
-def read_table(path, columns):
+def read_table(path, columns, minimum=2):
     """Read a wrdata table of exactly `columns` numbers a row."""
     path = pathlib.Path(path)
     if not path.exists():
@@ -38,7 +38,7 @@ def read_table(path, columns):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: a value is not finite")
         rows.append(values)
-    if len(rows) < 2:
+    if len(rows) < minimum:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
     return rows
 
@@ -104,6 +104,48 @@ def box_tc_ppm(temps, volts, low=-40.0, high=85.0):
     if middle <= 0:
         raise MeasureError(f"the mean output is {middle:.3g} V, not a reference")
     return (max(inside) - min(inside)) / (middle * (high - low)) * 1e6
+
+
+def join_sweeps(pieces):
+    """One curve from sweeps that start at a shared point, sorted by the swept value."""
+    if not pieces:
+        raise MeasureError("no sweep to join")
+    starts = [piece[0] for piece in pieces]
+    for start in starts[1:]:
+        if abs(start[0] - starts[0][0]) > 1e-6:
+            raise MeasureError(f"the sweeps start at {starts[0][0]:g} and {start[0]:g}, not at one point")
+        if abs(start[1] - starts[0][1]) > 1e-6 * max(abs(starts[0][1]), 1e-3):
+            raise MeasureError(f"the sweeps start from {starts[0][1]:.6g} and {start[1]:.6g}, so they left different states")
+    points = {}
+    for piece in pieces:
+        for x, y in piece:
+            points.setdefault(round(x, 6), y)
+    ordered = sorted(points.items())
+    return [x for x, _ in ordered], [y for _, y in ordered]
+
+
+def find_step(temps, volts, largest_gap=5.0, largest_bend=100e-6):
+    """First jump in a temperature sweep, or None for a smooth curve.
+
+    A jump shows as a change of slope between neighbouring intervals. largest_bend is that
+    change relative to the mean level, per degree. The output at fast_hot and 1.08 V bends by
+    about 20 ppm/C between 5 C intervals near 85 C, and a step of 0.6 mV in 5 C gives 200.
+    """
+    if len(temps) < 3:
+        raise MeasureError(f"{len(temps)} points, too few to look for a step")
+    if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
+        raise MeasureError("the temperature does not increase")
+    gap = max(later - earlier for earlier, later in zip(temps, temps[1:]))
+    if gap > largest_gap:
+        raise MeasureError(f"a gap of {gap:.2f} C between points could hide a step")
+    level = sum(volts) / len(volts)
+    if level <= 0:
+        raise MeasureError(f"the mean output is {level:.3g} V, not a reference")
+    slopes = [(v1 - v0) / (t1 - t0) for t0, t1, v0, v1 in zip(temps, temps[1:], volts, volts[1:])]
+    for index in range(1, len(slopes)):
+        if abs(slopes[index] - slopes[index - 1]) > largest_bend * level:
+            return temps[index]
+    return None
 
 
 def covers(time, start, stop):
