@@ -27,10 +27,7 @@ save v(vout) v(xdut.xanalog.vref) v(xdut.xanalog.va) i(vdd)
 
 * The co-simulated logic runs once a session, so the operating point is read from the
 * first point of the transient.
-* Keep the default trtol of 7, which ngspice lowers to 1 for the XSPICE bridges. It then
-* takes a third more time points than the buffer alone needs at the same reltol.
-set xtrtol=7
-tran 1n 16u 0 20n
+tran 1n 16u 0 2n
 let vref_op = v(xdut.xanalog.vref)[0]
 let va_op = v(xdut.xanalog.va)[0]
 let idd_op = -i(vdd)[0]
