@@ -11,12 +11,10 @@ xamp VDD VSS VB VA PG IB_AMP rota_core_amp
 * buffer
 xbuffer VDD VSS VREF VOUT VREST IB_BUF EN0 EN1 EN2 EN3 rota_buffer
 
-* wire load estimates
+* wire load estimates of the core's nets, which are not drawn yet
+* The buffer is drawn, and its extracted netlist carries the wiring of its own ports.
 cwire_pg PG VSS 30f
 cwire_vref VREF VSS 40f
-cwire_vrest VREST VSS 60f
-cwire_ib_buf IB_BUF VSS 20f
-cwire_vout VOUT VSS 50f
 
 * Guide the operating point to the running state, because the release hysteresis of the
 * start-up defeats gmin and source stepping. Nodes that follow VBE move with temperature, and
