@@ -1,6 +1,7 @@
 # rota build
 
-.PHONY: all logic logic-test gmid layout layout-rules layout-picture unit-test pending signoff test typical
+.PHONY: all logic logic-test gmid layout layout-rules layout-picture unit-test pending signoff test typical \
+  false-state startup-mismatch crossings
 
 all: logic gmid layout
 
@@ -61,3 +62,24 @@ BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handove
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/rota.toml $$bench --corner tt --samples 0; done
+
+# Runs too long for CI, each recorded in doc/
+RUNS := build/runs
+
+# Start from the false DC state of the core and show that the circuit leaves it
+false-state:
+	signoff sim signoff/rota.toml escape --corner tt --at vdd=1.32 -j 1 --out $(RUNS)/false_state
+
+# Frozen start-up over the 16 mismatch samples at each main corner
+startup-mismatch:
+	signoff sim signoff/rota_crossings.toml startup_frozen --samples 16 --corner tt,slow_cold,fast_hot -j 1 \
+	  --out $(RUNS)/startup_mismatch
+
+# Shortest bench of each block at the corner crossings, and the VOUT line test at slow_cold
+CROSSINGS := slow_cold_high,fast_hot_low,slow_best_passives,fast_worst_passives
+
+crossings:
+	signoff sim signoff/rota_crossings.toml core_loop psrr buffer_loop startup_frozen --samples 0 \
+	  --corner $(CROSSINGS) -j 2 --out $(RUNS)/crossings
+	signoff sim signoff/rota_crossings.toml psrr --samples 0 --corner slow_cold,slow_cold_high -j 1 \
+	  --out $(RUNS)/line

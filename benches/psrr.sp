@@ -22,6 +22,8 @@ let idd_op = -i(vdd)
 let op_ok = (vref_op gt 0.25) and (vref_op lt 0.35) and (va_op gt 0.5) and (va_op lt 0.95) and (idd_op gt 50e-6) and (idd_op lt 400e-6)
 if op_ok
   echo "operating point in range: VREF $&vref_op V, VA $&va_op V, supply $&idd_op A"
+  let vout_mv = v(vout) * 1000
+  echo "vout_mv = $&vout_mv"
   ac dec 10 100 1e6
   meas ac supply_gain_db find vdb(vout) at=10e3
   let psrr_db = -supply_gain_db

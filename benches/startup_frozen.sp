@@ -16,9 +16,10 @@ cload vout 0 5p
 .control
 save v(vout) i(vdd)
 
+* Start from zero with uic, as the supply does, so that no operating point is solved at 0 V.
 * The largest step stays at 50 ns, because npn13G2 units stop the run near 0.4 V of supply
 * at cold with a 1 us step.
-tran 5n 50u 0 50n
+tran 5n 50u 0 50n uic
 wrdata startup_frozen.txt v(vout) i(vdd)
 .endc
 .end

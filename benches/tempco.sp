@@ -43,6 +43,11 @@ if op_ok
   set up = "$&start 85.001 $&up_step"
   dc temp $down
   wrdata tempco_down.txt v(vout)
+
+  * Clear the last solution, so that the second sweep starts from the nodeset at the corner
+  * temperature and not from the far end of the first sweep.
+  reset
+  save v(vout)
   dc temp $up
   wrdata tempco_up.txt v(vout)
 else
