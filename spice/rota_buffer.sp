@@ -180,24 +180,4 @@ xpair3 VDD VSS INP FB VREST VBP DA DB tailn3 tailp3 csrest3 gin3 grest3 gl3 gd3 
 
 xamp VDD VSS VBP DA DB OUT FB rota_buffer_amp
 
-* start from pair 0 on, the state after reset and in every frozen testbench
-* The core converges only by plain Newton, so the buffer must too. Its loop and its driver
-* logic do not from a start at zero. Inner nodes at a leakage balance are left out.
-.nodeset v(OUT)=0.6 v(FB)=0.3 v(DA)={0.23+(1.2-vdd)*0.68} v(DB)={0.21+(1.2-vdd)*0.72} v(xamp.miller)={0.21+(1.2-vdd)*0.72} v(VBP)={0.635-(1.2-vdd)*1.37} v(vbn_driver)={0.32+(1.2-vdd)*0.47} v(vbp_driver)={0.62-(1.2-vdd)*1.37}
-+ v(xpair0.source)={0.635+(1.2-vdd)*0.72} v(xpair0.tail)={0.69+(1.2-vdd)*0.52} v(xpair0.pda)={0.43+(1.2-vdd)*0.66} v(xpair0.pdb)={0.43+(1.2-vdd)*0.66} v(xpair0.gatea)=0.3 v(xpair0.gateb)=0.3
-+ v(xpair1.source)=0.3 v(xpair1.tail)={0.605+(1.2-vdd)*0.3} v(xpair1.gatea)=0.3 v(xpair1.gateb)=0.3
-+ v(xpair2.source)=0.3 v(xpair2.tail)={0.605+(1.2-vdd)*0.3} v(xpair2.gatea)=0.3 v(xpair2.gateb)=0.3
-+ v(xpair3.source)=0.3 v(xpair3.tail)={0.605+(1.2-vdd)*0.3} v(xpair3.gatea)=0.3 v(xpair3.gateb)=0.3
-+ v(csrest0)=0 v(csrest1)={vdd} v(csrest2)={vdd} v(csrest3)={vdd} v(gd0)={vdd} v(gd1)=0 v(gd2)=0 v(gd3)=0 v(gin0)={vdd}
-+ v(gin1)=0 v(gin2)=0 v(gin3)=0 v(gl0)=0 v(gl1)={vdd} v(gl2)={vdd} v(gl3)={vdd} v(grest0)=0 v(grest1)={vdd}
-+ v(grest2)={vdd} v(grest3)={vdd} v(tailn0)=0 v(tailn1)={vdd} v(tailn2)={vdd} v(tailn3)={vdd} v(tailp0)={vdd} v(tailp1)=0
-+ v(tailp2)=0 v(tailp3)=0 v(xdriver0.d1)={vdd} v(xdriver0.d1b)=0 v(xdriver0.d3)={vdd} v(xdriver0.d3b)=0
-+ v(xdriver0.gdpre)=0 v(xdriver0.glpre)={vdd} v(xdriver0.xd1.first)=0 v(xdriver0.xd1.second)={vdd}
-+ v(xdriver0.xd3.first)=0 v(xdriver0.xd3.second)={vdd} v(xdriver1.d1)=0 v(xdriver1.d1b)={vdd} v(xdriver1.d3)=0
-+ v(xdriver1.d3b)={vdd} v(xdriver1.gdpre)={vdd} v(xdriver1.glpre)=0 v(xdriver1.xd1.first)={vdd} v(xdriver1.xd1.second)=0
-+ v(xdriver1.xd3.first)={vdd} v(xdriver1.xd3.second)=0 v(xdriver2.d1)=0 v(xdriver2.d1b)={vdd} v(xdriver2.d3)=0
-+ v(xdriver2.d3b)={vdd} v(xdriver2.gdpre)={vdd} v(xdriver2.glpre)=0 v(xdriver2.xd1.first)={vdd} v(xdriver2.xd1.second)=0
-+ v(xdriver2.xd3.first)={vdd} v(xdriver2.xd3.second)=0 v(xdriver3.d1)=0 v(xdriver3.d1b)={vdd} v(xdriver3.d3)=0
-+ v(xdriver3.d3b)={vdd} v(xdriver3.gdpre)={vdd} v(xdriver3.glpre)=0 v(xdriver3.xd1.first)={vdd} v(xdriver3.xd1.second)=0
-+ v(xdriver3.xd3.first)={vdd} v(xdriver3.xd3.second)=0
 .ends rota_buffer
