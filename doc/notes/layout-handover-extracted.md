@@ -21,3 +21,5 @@ The common source of each pair carries 44 to 59 fF of wiring and each pair drain
 ## Tried
 
 Interleaving the switches of two pairs device by device brought the driver outputs of the four pairs closer together, but the spike grew to +1.95 mV and -2.57 mV, so the change was taken back. A fix most likely needs the drain and source switches drawn inside the input array, next to the strips of their own pair, so that the pair nodes stay short.
+
+A second cut placed each pair's switches in rows directly under and over its own strips of the input array. It passed the kit's DRC and LVS (60,831 um2), and it cut the wiring of the common sources to 37 to 46 fF and of the pair drains to 22 to 30 fF, 2,995 fF in all. The handover bench on the extracted netlist at tt on nominal devices still gave a larger spike, 2.48 mV against 1.93 mV for the first cut (`signoff sim signoff/rota.toml handover --corner tt --samples 0`, both with the layout key of the main configuration), so the second cut was not kept. The spike therefore depends on more than the total wiring of the pair nodes, and the balance between the incoming and the outgoing pair's wiring is the next thing to measure.
