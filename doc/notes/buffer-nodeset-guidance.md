@@ -1,40 +1,81 @@
-# Buffer: operating point without its own nodeset
+# Buffer: operating point guidance
 
-## Seen
+## Guidance in use
 
-The extracted netlist of a drawn cell replaces its whole subcircuit text, so the nodeset at the end of spice/rota_buffer.sp will be lost once the buffer is drawn. Without it, the buffer alone (frozen on pair 0, VREF through R3, VREST through its resistor, IB from an ideal 2 uA source, EN from ideal sources, tt) does not converge by plain Newton, and ngspice goes on to gmin stepping, which completes. The whole IP needs plain Newton, because the core converges only that way (see Buffer: operating point of the whole IP).
+The buffer is simulated from its extracted netlist in every bench that instantiates it, and that netlist replaces the whole subcircuit text, nodesets included. spice/rota_buffer.sp therefore carries no nodeset. Without guidance the buffer fails plain Newton from a start at zero, because its loop and its driver logic (four or more static gates in a row) do not converge that way, and the core of the whole IP converges only by plain Newton at tt and slow_cold. The guidance now sits outside the cell, in two places:
 
-## Cause
+| Place | Names | Levels |
+| --- | --- | --- |
+| rota_analog, beside the core's nodeset | v(xbuffer.xpair0.source), port nets by their outer name (v(vout)) | Analog nodes follow rota_op_temp and VDD in the same form as the core's nodes |
+| handover, buffer_rotate and buffer_step benches | v(xdut.xpair0.source), v(out) | Analog nodes follow VDD, which stands for the corner (1.08 V cold, 1.32 V hot) |
 
-Plain Newton with the kit's MOS models fails on a chain of four or more static gates from a start at zero. Two plain inverters converge and four do not. One delay stage (two starved inverters and two inverters) fails, and so does one whole driver with its bias block, while the bias block, a single starved inverter, a ramp driver, the sense inverter, the NAND and the NOR each converge on their own. More iterations (itl1 = 2000), a larger gmin and looser tolerances do not help. A shunt of 1 GOhm on every node (rshunt) lets the inverter chain and the delay stage converge, but not a whole driver.
+signoff rewrites the inner names for the extracted netlist (xpair0.source becomes xpair0_source), so you write them as in the schematic. Every net that the nodeset holds is labelled in the drawn cell.
 
-## Guidance that converges
+Both nodesets describe pair 0 on and pairs 1 to 3 at rest, which is the state after reset and in every frozen bench. They hold 94 nets:
 
-These nodesets were tried on the buffer alone at tt, on the netlist without its own nodeset:
-
-| Nodes held | Plain Newton |
+| Group | Nets |
 | --- | --- |
-| none, or OUT and FB alone | fails |
-| OUT, FB, DA, DB, VBP, VBN_DRIVER, VBP_DRIVER (loop and bias) | fails |
-| loop and bias, and the seven outputs of every driver | fails |
-| the seven outputs and d1, d1b, d3, d3b of every driver, no loop nodes | fails |
-| loop and bias, and d1, d1b, d3, d3b of every driver | fails |
-| loop and bias, the seven driver outputs, and d1 and d3 of every driver | fails |
-| loop and bias, the seven driver outputs, and d1, d1b, d3, d3b of every driver | converges |
+| Loop and bias | OUT, FB, DA, DB, xamp.miller, VBP, VBN_DRIVER, VBP_DRIVER |
+| Pairs | source, tail and both gates of every pair, and pda and pdb of pair 0 |
+| Driver outputs | tailn, tailp, csrest, gin, grest, gl and gd of every pair |
+| Driver inside | d1, d1b, d3, d3b, gdpre, glpre and the two inner nodes of each delay stage, in every driver |
 
-A bench can therefore reach the running state by plain Newton only with 51 nets held, 44 of them inside the drivers. That is too many to label in the layout, so the nodeset stays in the netlist for now. The way out is in the driver itself: fewer static gates in a row between nets that a bench can hold, or a driver whose DC state follows EN through at most three gates.
+The temperature terms in rota_analog were fitted to converged operating points of the whole IP with the extracted buffer (tt at 1.08, 1.2 and 1.32 V, slow_cold at 1.08 V, fast_hot at 1.08 and 1.32 V). Process is folded into temperature, as in the core's nodeset (slow at -40 C, fast at 85 C). A guess indexed by VDD alone failed at slow_cold and 1.32 V, where the tempco bench found no operating point at all. If you change a driver, a pair or the bias, regenerate the nodeset from an operating point of the buffer frozen on pair 0.
 
-## Benches today
+## How each bench reaches its operating point
 
-With the nodeset still in the netlist, these benches of the buffer reach their operating point as follows (schematic, nominal devices):
+All runs are nominal devices (--samples 0) with the extracted buffer, except buffer_loop and handover_tail, which build the buffer from its inner blocks and so simulate its schematic. "Before" is the main configuration without any buffer nodeset, and "after" is with the guidance above. Where a bench solves more than one operating point (an AC analysis after op, or a tempco run at three supplies), the worst method is given. "Transient op" is ngspice's last resort after gmin and source stepping.
 
-| Bench | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- |
-| handover, listed cell | plain Newton | gmin stepping | plain Newton |
-| buffer_step, listed cell | plain Newton | gmin stepping | plain Newton |
-| buffer_rotate, listed cell | plain Newton | gmin stepping | plain Newton |
-| handover_tail, inner blocks | gmin stepping | gmin stepping | gmin stepping |
-| buffer_loop, inner blocks | gmin stepping | gmin stepping | gmin stepping |
-| rotate, whole IP with logic | transient operating point | transient operating point | not checked |
+| Bench | Corner | Before | After | Figure before | Figure after |
+| --- | --- | --- | --- | --- | --- |
+| psrr | tt | transient op | plain Newton | 41.31 dB | 41.41 dB |
+| psrr | slow_cold | transient op | plain Newton | 52.79 dB | 52.78 dB |
+| psrr | fast_hot | source stepping | source stepping | 43.68 dB | 43.68 dB |
+| noise | tt | transient op | plain Newton | 65.69 uV | 65.49 uV |
+| noise | slow_cold | transient op | plain Newton | 58.20 uV | 58.02 uV |
+| noise | fast_hot | source stepping | source stepping | 70.98 uV | 70.98 uV |
+| tempco | tt | transient op | plain Newton | void | 17.54 ppm/C |
+| tempco | slow_cold | transient op | transient op in the sweep | void | void |
+| tempco | fast_hot | source stepping | source stepping | 18.31 ppm/C | 18.31 ppm/C |
+| escape | tt | source stepping | source stepping | 300.63 mV | 300.63 mV |
+| escape | slow_cold | transient op | transient op | 300.93 mV | 300.93 mV |
+| escape | fast_hot | source stepping | gmin stepping | 299.93 mV | 299.93 mV |
+| core_loop | tt | source stepping | source stepping | 63.76 deg | 63.76 deg |
+| core_loop | slow_cold | plain Newton | plain Newton | 70.29 deg | 70.29 deg |
+| core_loop | fast_hot | source stepping | source stepping | 56.66 deg | 56.66 deg |
+| buffer_loop | tt | gmin stepping | gmin stepping | 79.33 deg | 79.33 deg |
+| buffer_loop | slow_cold | gmin stepping | gmin stepping | 79.30 deg | 79.30 deg |
+| buffer_loop | fast_hot | gmin stepping | gmin stepping | 78.38 deg | 78.38 deg |
+| handover | tt | gmin stepping | plain Newton | 1.928 mV | 1.928 mV |
+| handover | slow_cold | gmin stepping | gmin stepping | 2.404 mV | 2.404 mV |
+| handover | fast_hot | gmin stepping | plain Newton | 2.152 mV | 2.152 mV |
+| handover_tail | tt | gmin stepping | unchanged deck | 5.68 % | not rerun |
+| handover_tail | slow_cold | gmin stepping | unchanged deck | 9.49 % | not rerun |
+| handover_tail | fast_hot | gmin stepping | unchanged deck | 7.50 % | not rerun |
+| buffer_rotate | tt | gmin stepping | plain Newton | 3.781 mV | 3.781 mV |
+| buffer_rotate | slow_cold | gmin stepping | gmin stepping | 4.367 mV | 4.368 mV |
+| buffer_rotate | fast_hot | gmin stepping | plain Newton | 3.749 mV | 3.749 mV |
+| buffer_step | tt | gmin stepping | plain Newton | 6.463 % | 6.463 % |
+| buffer_step | slow_cold | gmin stepping | gmin stepping | 6.051 % | 6.051 % |
+| buffer_step | fast_hot | gmin stepping | plain Newton | 7.613 % | 7.613 % |
+| system | tt | plain Newton | gmin stepping | 597.14 mV | 597.14 mV |
+| system | slow_cold | gmin stepping | gmin stepping | 602.29 mV | 602.29 mV |
+| system | fast_hot | gmin stepping | gmin stepping | 595.25 mV | 595.25 mV |
+| startup | tt | plain Newton | gmin stepping | 12.70 us | 12.70 us |
+| startup | slow_cold | gmin stepping | gmin stepping | 15.87 us | 15.87 us |
+| startup | fast_hot | gmin stepping | gmin stepping | 10.74 us | 10.74 us |
 
-The two benches built from the inner blocks do not see the nodeset of rota_buffer at all. The rotate bench takes its operating point with every EN low, before the logic has run.
+The figures are psrr_db, vn_uv, the worst tc_ppm of the three supplies, vref_mv, pm_deg, spike_mv, tail_step_pct, ripple_mv, overshoot_pct, vout_mv and settle_us. The core_loop and buffer_loop decks hold no instance of the buffer and were rerun unchanged as a check. system and startup start from a supply at 0 V, so their operating point holds no running state, and the extra nodeset only changes how ngspice finds the all-off state.
+
+## Figures that moved
+
+Only the benches that had fallen back to a transient operating point moved. In the psrr and noise benches with the extracted buffer, the fallback left VREF at 300.135 mV at tt and 298.52 mV at slow_cold, where plain Newton finds 300.176 and 300.418 mV. VA agrees to the microvolt in both, so the difference lies in the VREF branch, which most likely had not settled on C_REF when the fallback ended. The figures after the change come from a converged DC solution. They agree with the figures that the same benches gave with the buffer's schematic when the nodeset was still inside the buffer's netlist (41.4 dB and 65.5 uV at tt, 52.7 dB and 58.0 uV at slow_cold). vout_mv of the psrr bench moved from 596.10 to 599.96 mV at slow_cold for the same reason. Every bench that reached its operating point by stepping before gives the same figure after, within the last printed digit, except tempco at fast_hot and 1.2 V with the extracted buffer (12.28 before, 12.22 ppm/C after). That difference is 4.5 uV of box height over 125 C, well under the Newton tolerance at VOUT (reltol 1e-4, 60 uV).
+
+## Open cases
+
+- The whole IP needs source stepping at fast_hot, in psrr, noise and tempco. The core alone already fails plain Newton from its own nodeset there (see Operating point of the core does not converge), so that corner is left to the core.
+- The tempco bench at slow_cold now reaches its operating point by plain Newton at every supply, but its upward DC sweep falls back to a transient operating point at its first step from -40 C. This happens at every supply with the bench's 5 C steps, and at 1.08 V also with 1 C steps in a copy of the bench. In another copy, one operating point per temperature, with rota_op_temp set to that temperature and a reset before each, converged by plain Newton at -40, -35, -20, 0, 27, 60 and 85 C at slow_cold and 1.08 V. The tempco figure at slow_cold stays void until the bench takes its points that way or the sweep is otherwise mended.
+- The escape bench starts from a false state held by .ic that was written for tt at 1.32 V, and its rows apply at tt only. At slow_cold its operating point still ends in the transient fallback and starts at 299 mV, not in the false state.
+- buffer_step, buffer_rotate and handover need gmin stepping at slow_cold. Their nodeset follows VDD alone.
+- The rotate bench takes its operating point before the logic has driven EN, a state that this nodeset does not describe. At tt it still ends in the transient fallback, with the same figures before and after (vout_mv 597.24 mV, ripple_mv 3.392 mV, extracted buffer).
+- buffer_loop and handover_tail build the buffer from its inner blocks and still reach their operating point by gmin stepping. They carry no nodeset.

@@ -10,7 +10,7 @@ The core with its start-up and amplifier converges only by plain Newton from its
 
 ## Fix
 
-The buffer sets a nodeset for the state after reset, pair 0 on and pairs 1 to 3 at rest. It covers the loop nodes, the pair nodes and every logic node of the drivers. Analog levels follow the supply the same way as in the core's nodeset. Inner nodes that rest at a leakage balance (stacked gates, starve devices) are left out, because their level is not known ahead. The nodeset only guides the first Newton iteration and has no effect on a transient. If you change a driver or a pair, regenerate the logic part of the nodeset from an operating point of the buffer frozen on pair 0.
+A nodeset on the buffer's nets guides it to the state after reset, pair 0 on and pairs 1 to 3 at rest. It sat in the buffer's netlist at first and now sits in rota_analog and in the benches that instantiate the buffer, because the extracted netlist drops a nodeset inside the cell (see Buffer: operating point guidance). It covers the loop nodes, the pair nodes and every logic node of the drivers. In rota_analog its analog levels follow temperature and supply in the same form as the core's nodeset. Inner nodes that rest at a leakage balance (stacked gates, starve devices) are left out, because their level is not known ahead. The nodeset only guides the first Newton iteration and has no effect on a transient. If you change a driver or a pair, regenerate the logic part of the nodeset from an operating point of the buffer frozen on pair 0.
 
 | Corner | noise and psrr operating point | vn_uv | psrr_db |
 | --- | --- | --- | --- |
