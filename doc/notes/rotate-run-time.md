@@ -1,29 +1,33 @@
 # Rotate testbench: run time
 
-## Seen
+## How the testbench runs
 
-One rotate run of the whole IP on the schematic took 136 s at tt on nominal devices (ngspice wall time on one thread, close to its CPU time) and 183 s at slow_cold in sample 15, against a budget of 60 s. The figures below come from copies of the signoff deck with `rusage all` added, on the schematic.
+The rotate testbench simulates the whole IP with the co-simulated ring counter, rotating at 1 MHz into 5 pF, with the extracted buffer. It starts in the running state that follows a reset, with pair 0 on. The co-simulated logic holds every EN low until its first step, so EN0 is held high by an initial condition during the operating point only, and the logic drives it high 0.3 ns into the transient. Nodesets guide the buffer's loop, pairs, switch nets and drivers, and the input and output cells of rota_top, to that state. The operating point must then converge by plain Newton or by stepping. The transient operating point is switched off (`optran 1 1 1 0 1u 0`), so a failed operating point stops the run and voids its figures.
 
-| Run | Time points accepted | Rejected | Newton iterations | Load time | Analysis time |
+The reset is released at 0.3 us and passes two synchronizer flops, so the first hand-over comes at 2.5 us and every pair has had its first turn by 4.5 us. The first turn of a pair differs from the later ones, because its rest began at the operating point. At tt on nominal devices the first turn of pair 3 took VOUT 0.12 mV lower than any later hand-over. The window therefore runs from 5 to 13 us, which holds two whole rotations (eight hand-overs), and the run stops at 13 us.
+
+The XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The testbench sets it to 4 (`set xtrtol=4`) and lets the step grow to 20 ns.
+
+## Run time
+
+These figures are ngspice's transient time or the CPU time of `signoff sim` for one run on one thread, with the extracted buffer.
+
+| Testbench | Corner | Samples | Time points accepted | Rejected | CPU per run |
 | --- | --- | --- | --- | --- | --- |
-| slow_cold, sample 15, as before | 15,847 | 3,918 | 58,105 in the transient | 137 s | 182 s |
-| tt, nominal, default trtol | 11,740 | 1,866 | 42,492 | | 120 s |
-| tt, nominal, default trtol, step up to 20 ns | 5,779 | 1,979 | 31,428 | | 86 s |
+| before, 16 us, transient operating point, trtol 1, 2 ns | tt | nominal | | | 207 s |
+| running state, 16 us, trtol 1, 2 ns | tt | nominal | 16,395 | 4,339 | 182 s |
+| running state, 13 us, trtol 1, 20 ns | tt | nominal | 8,707 | 3,594 | 129 s |
+| running state, 13 us, trtol 2, 20 ns | tt | nominal | 7,078 | 2,901 | 110 s |
+| running state, 13 us, trtol 4, 20 ns (as now) | tt | nominal | 5,761 | 2,369 | 93 s |
+| running state, 13 us, trtol 7, 20 ns | tt | nominal | 4,867 | 1,941 | 82 s |
+| as now | slow_cold | 16 | 5,680 to 5,850 | 2,330 to 2,430 | 91 s |
 
-The device load takes about 86% of the time, 2.4 ms for each Newton iteration with 287 transistors in the buffer, 208 of them in the four drivers. About 20 s at slow_cold (17 s at tt) go to the operating point before the first step: plain Newton, gmin stepping and source stepping all fail, and ngspice falls back to a transient operating point. The logic has not run at that point, so every EN is low, which the buffer's nodeset does not describe.
+The device load still takes about three quarters of the time. Each clock edge costs about 80 time points, and each hand-over about 700, most of them in the 50 ns after the clock edge, where the drivers' gates switch. A trtol of 7 was not kept, because it stopped two samples at slow_cold with "timestep too small" in the start-up's npn13G2 devices (xstartup.xqba) in an earlier run.
 
-## Cause
+## Figures against the 16 us run
 
-The d_cosim bridges are XSPICE devices, and ngspice then lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The analog blocks were therefore simulated with a truncation error tolerance seven times tighter than in the benches of the buffer alone. The largest step of 2 ns alone asked for 8,000 points over 16 us.
+The figures of the shortened run were compared with those of the testbench as it was before (16 us from the transient operating point, window 8 to 16 us, trtol 1, 2 ns) on the same samples.
 
-## Attempt
-
-With `xtrtol=7`, which keeps the default trtol, and the step allowed to grow to 20 ns, the figures at tt on nominal devices did not move by more than 0.01 mV:
-
-| Run | vout_mv | ripple_mv |
-| --- | --- | --- |
-| tt, nominal, before | 598.34 | 0.778 |
-| tt, nominal, default trtol | 598.33 | 0.783 |
-| tt, nominal, default trtol, step up to 20 ns (signoff sim) | 598.33 | 0.786 |
-
-Over the 16 mismatch samples at slow_cold, however, sample 5 and one more stopped with "timestep too small" at 14.7 us in the npn13G2 devices of the start-up (xstartup.xqba), so the change was taken back and the testbench runs as before. The run would also still be above its budget at about 86 s at tt. The window cannot start earlier, because in sample 15 at slow_cold the pair levels still move by 0.3 mV between the second and the third rotation, while the core settles from the transient operating point. To reach 60 s, the testbench must start in the running state (pair 0 on, EN0 high) by plain Newton, and the run can then be cut to about two rotations after the first. Without gmin and source stepping (gminsteps and srcsteps set to 0), the run at tt took 75 s, but at slow_cold in sample 15 the transient operating point then stopped with "timestep too small", so that option is not used.
+| Corner | Sample | vout_mv before | vout_mv now | ripple_mv before | ripple_mv now |
+| --- | --- | --- | --- | --- | --- |
+| tt | nominal | 597.244 | 597.24 | 3.392 | 3.409 |
