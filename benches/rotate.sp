@@ -96,8 +96,8 @@ save v(vout) v(xdut.xanalog.vref) v(xdut.xanalog.va) i(vdd)
 optran 1 1 1 0 1u 0
 
 * run two rotations after every pair has had its first turn
-* The XSPICE bridges lower trtol to 1. A trtol of 4 and a 20 ns step keep the figures
-* within 0.02 mV of the default settings at less than half the time points.
+* The XSPICE bridges lower trtol to 1. A trtol of 4 and a 20 ns step need less than half the
+* time points, and the figures stayed within 0.05 mV of a 16 us run with trtol 1 and 2 ns.
 set xtrtol=4
 tran 1n 13u 0 20n
 rusage totiter traniter tranpoints accept rejected trantime

@@ -20,6 +20,7 @@ These figures are ngspice's transient time or the CPU time of `signoff sim` for 
 | running state, 13 us, trtol 2, 20 ns | tt | nominal | 7,078 | 2,901 | 110 s |
 | running state, 13 us, trtol 4, 20 ns (as now) | tt | nominal | 5,761 | 2,369 | 93 s |
 | running state, 13 us, trtol 7, 20 ns | tt | nominal | 4,867 | 1,941 | 82 s |
+| before | slow_cold | 16 | | | 261 s |
 | as now | slow_cold | 16 | 5,680 to 5,850 | 2,330 to 2,430 | 91 s |
 
 The device load still takes about three quarters of the time. Each clock edge costs about 80 time points, and each hand-over about 700, most of them in the 50 ns after the clock edge, where the drivers' gates switch. A trtol of 7 was not kept, because it stopped two samples at slow_cold with "timestep too small" in the start-up's npn13G2 devices (xstartup.xqba) in an earlier run.
@@ -31,3 +32,23 @@ The figures of the shortened run were compared with those of the testbench as it
 | Corner | Sample | vout_mv before | vout_mv now | ripple_mv before | ripple_mv now |
 | --- | --- | --- | --- | --- | --- |
 | tt | nominal | 597.244 | 597.24 | 3.392 | 3.409 |
+| slow_cold | 1 | 608.787 | 608.822 | 5.854 | 5.861 |
+| slow_cold | 2 | 594.079 | 594.096 | 5.446 | 5.441 |
+| slow_cold | 3 | 607.244 | 607.234 | 6.756 | 6.709 |
+| slow_cold | 4 | 595.150 | 595.167 | 4.457 | 4.468 |
+| slow_cold | 5 | 610.294 | 610.278 | 5.499 | 5.492 |
+| slow_cold | 6 | 590.207 | 590.189 | 5.162 | 5.168 |
+| slow_cold | 7 | 605.646 | 605.663 | 5.579 | 5.579 |
+| slow_cold | 8 | 590.849 | 590.868 | 4.684 | 4.673 |
+| slow_cold | 9 | 607.966 | 607.978 | 5.020 | 5.013 |
+| slow_cold | 10 | 595.856 | 595.874 | 5.341 | 5.321 |
+| slow_cold | 11 | 594.977 | 594.986 | 6.800 | 6.825 |
+| slow_cold | 12 | 595.109 | 595.102 | 4.306 | 4.318 |
+| slow_cold | 13 | 604.326 | 604.348 | 3.553 | 3.558 |
+| slow_cold | 14 | 588.621 | 588.623 | 4.515 | 4.544 |
+| slow_cold | 15 | 611.296 | 611.278 | 5.064 | 5.055 |
+| slow_cold | 16 | 602.578 | 602.578 | 4.787 | 4.788 |
+
+Over the 16 samples at slow_cold, vout_mv moved by 0.035 mV at most and ripple_mv by 0.047 mV at most (sample 3). The worst figures were 588.62 mV and 6.80 mV before, and 588.62 mV and 6.83 mV now. The ripple row still misses its 6 mV limit in samples 3 and 11, as before.
+
+Sample 3 at slow_cold was also run by hand from the running state for 16 us with trtol 1 and a 2 ns step. Its ripple_mv was 6.719 mV over 5 to 13 us and 6.717 mV over 8 to 16 us, so it had settled by 5 us, and trtol 4 with the 20 ns step moved it by 0.010 mV only. Most of the difference to the testbench as it was before comes from that testbench itself. From the transient operating point, the lowest VOUT over 8 to 16 us was still 0.035 mV below the settled value.
