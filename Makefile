@@ -65,6 +65,7 @@ typical: all
 
 # Runs too long for CI, each recorded in doc/
 RUNS := build/runs
+JOBS ?= 2
 
 # Start from the false DC state of the core and show that the circuit leaves it
 false-state:
@@ -72,14 +73,15 @@ false-state:
 
 # Frozen start-up over the 16 mismatch samples at each main corner
 startup-mismatch:
-	signoff sim signoff/rota_crossings.toml startup_frozen --samples 16 --corner tt,slow_cold,fast_hot -j 1 \
+	signoff sim signoff/rota_crossings.toml startup_frozen --samples 16 --corner tt,slow_cold,fast_hot -j $(JOBS) \
 	  --out $(RUNS)/startup_mismatch
 
 # Shortest bench of each block at the corner crossings, and the VOUT line test at slow_cold
 CROSSINGS := slow_cold_high,fast_hot_low,slow_best_passives,fast_worst_passives
 
+# The line test runs even when a crossing misses a row, and the target fails after both.
 crossings:
 	signoff sim signoff/rota_crossings.toml core_loop psrr buffer_loop startup_frozen --samples 0 \
-	  --corner $(CROSSINGS) -j 2 --out $(RUNS)/crossings
-	signoff sim signoff/rota_crossings.toml psrr --samples 0 --corner slow_cold,slow_cold_high -j 1 \
-	  --out $(RUNS)/line
+	  --corner $(CROSSINGS) -j $(JOBS) --out $(RUNS)/crossings; status=$$?; \
+	signoff sim signoff/rota_crossings.toml psrr --samples 0 --corner slow_cold,slow_cold_high -j $(JOBS) \
+	  --out $(RUNS)/line || status=1; exit $$status
