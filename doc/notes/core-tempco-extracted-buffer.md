@@ -20,7 +20,7 @@ Note that the continuation from an inexact start can also land on a second solut
 
 ## Fix
 
-The bench now holds the buffer's extracted nets with the nodeset that the buffer's netlist used to carry. Its analog nodes sit at their 27 C values, with the bias nodes taken from VDD. The bench checks the state at 27 C with a one-point sweep, resets, and sweeps from 27 C down to -40 C, then resets again and sweeps from 27 C up to 85 C. Plain Newton now converges at all nine points, and every sweep is smooth. The worst point is 36.69 ppm/C at slow_cold and 1.32 V. The three fast_hot points, the only ones that gave a figure before, moved by at most 0.15 ppm/C (18.31 to 18.16 ppm/C at 1.08 V).
+The bench now holds the buffer's extracted nets with the nodeset that the buffer's netlist used to carry. Its analog nodes sit at their 27 C values, with the bias nodes taken from VDD. The bench checks the state at 27 C with a one-point sweep, resets, and sweeps from 27 C down to -40 C, then resets again and sweeps from 27 C up to 85 C. Plain Newton now converges at all nine points, and every sweep is smooth. The worst point was 36.69 ppm/C at slow_cold and 1.32 V. The three fast_hot points, the only ones that gave a figure before, moved by at most 0.15 ppm/C (18.31 to 18.16 ppm/C at 1.08 V). After the change of R4 in the design note Core: supply rejection at fast_hot_low, the worst point is 35.68 ppm/C at the same corner.
 
 Three other attempts did not work:
 

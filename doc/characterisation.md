@@ -1,0 +1,120 @@
+# rota characterisation
+
+rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. Each was run on the current design, with R4 of the core at 20.4 k.
+
+## How the runs are made
+
+You start each run from the project's root after `make all`. The targets run `signoff sim` on signoff/rota_crossings.toml, which adds the crossing corners to the main configuration, and write their runs under build/runs/. `JOBS` sets the number of parallel simulations (2 by default, so `make crossings JOBS=1` runs on one core).
+
+In every run below, rota_buffer is simulated from the netlist that signoff extracts from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. The buffer_loop bench is the exception, because it builds its two loops from the buffer's inner blocks, so its figures come from the buffer's schematic. Runs with samples use the kit's mismatch sections with fixed seeds 1 to 16. All other runs use nominal devices.
+
+| Corner | Process | VDD | Temperature | Passives and HBT |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -40 C | worst case |
+| fast_hot | ff | 1.32 V | 85 C | best case |
+| slow_cold_high | ss | 1.32 V | -40 C | worst case |
+| fast_hot_low | ff | 1.08 V | 85 C | best case |
+| slow_best_passives | ss | 1.08 V | -40 C | best case |
+| fast_worst_passives | ff | 1.32 V | 85 C | worst case |
+
+## Start-up over mismatch
+
+Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V with uic, counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, 16 mismatch samples each, buffer extracted.
+
+| Corner | Worst settle time | Sample | Worst supply current | Sample |
+| --- | --- | --- | --- | --- |
+| tt | 12.38 us | 7 | 143.4 uA | 11 |
+| slow_cold | 15.66 us | 8 | 126.6 uA | 11 |
+| fast_hot | 9.43 us | 10 | 161.8 uA | 11 |
+
+Every one of the 48 samples started and settled to within 1% of its final VOUT. The settle times range from 7.33 to 15.66 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 118.4 to 161.8 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The first run, with R4 at 32.7 k, gave the same picture (worst 15.62 us at slow_cold sample 8 and 161.8 uA at fast_hot sample 11), so no start-up change was needed.
+
+## Corner crossings
+
+Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above).
+
+| Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | Buffer loop phase margin | Settle time | Supply current |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_cold_high | 72.8 deg | 44.7 dB | 597.7 mV | 82.1 deg | 15.76 us | 130.4 uA |
+| fast_hot_low | 55.8 deg | 41.5 dB | 595.7 mV | 77.7 deg | 8.46 us | 152.8 uA |
+| slow_best_passives | 57.5 deg | 43.5 dB | 597.4 mV | 75.8 deg | 12.16 us | 148.0 uA |
+| fast_worst_passives | 67.6 deg | 43.7 dB | 602.6 mV | 80.9 deg | 13.27 us | 133.5 uA |
+
+Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, and the worst supply rejection is 41.5 dB at fast_hot_low against 40 dB. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
+
+### VOUT line test
+
+The same target then runs psrr at slow_cold and slow_cold_high, which differ only in the supply.
+
+| Source of the figure | VOUT at 1.08 V | VOUT at 1.32 V | Change |
+| --- | --- | --- | --- |
+| psrr operating point at -40 C (slow_cold, slow_cold_high) | 597.09 mV | 597.73 mV | 0.64 mV |
+| tempco sweeps at slow_cold, point at -40 C | 600.98 mV | 601.53 mV | 0.55 mV |
+
+Note that the psrr bench reaches its operating point at both corners only through the transient fallback of ngspice, which stops after 10 us and leaves VOUT about 3.9 mV below the DC solution (design note psrr bench: operating point with the extracted buffer). The second line comes from the tempco bench, which converges by plain Newton and follows the temperature down from 27 C, so it gives the settled level. The change with supply agrees within 0.1 mV, so the line sensitivity at slow_cold is about 2.5 mV/V.
+
+## Temperature coefficient at nine points
+
+Command `signoff sim signoff/rota.toml tempco --samples 0 -j 2 --out build/runs/tempco` (the figures below come from one run that also held psrr, core_loop, noise and startup_frozen at the three main corners), bench tempco (counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, each at VDD 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted. The figure is the box coefficient of VOUT over -40 to 85 C.
+
+| Corner | 1.08 V | 1.2 V | 1.32 V |
+| --- | --- | --- | --- |
+| tt | 1.99 ppm/C | 14.30 ppm/C | 16.50 ppm/C |
+| slow_cold | 18.91 ppm/C | 33.40 ppm/C | 35.68 ppm/C |
+| fast_hot | 19.83 ppm/C | 12.75 ppm/C | 12.09 ppm/C |
+
+All nine points meet 80 ppm/C, the worst being 35.68 ppm/C at slow_cold and 1.32 V. Each point starts from a plain Newton solution at 27 C and sweeps down to -40 C and up to 85 C, and the post script found no step in any sweep. Before the bench was changed, six of the nine points gave no figure (every tt and every slow_cold point), because the operating point fell back to source stepping or to the transient fallback with the extracted buffer. The design note Temperature sweep with the extracted buffer describes the failure and the fix.
+
+## Escape from the false state
+
+Target `make false-state`, bench escape, corner tt at 1.32 V, nominal devices, buffer extracted.
+
+| Figure | Value | Limit |
+| --- | --- | --- |
+| VREF at the start | 340.81 mV | at least 330 mV |
+| VREF after 40 us | 300.87 mV | 297 to 303 mV |
+| Injection command after 40 us | 23.6 mV | |
+
+The bench starts in the false DC state of the core with the start-up injecting, and the circuit leaves it. The start-up has released by the end of the run.
+
+## Effect of the change of R4 at the main corners
+
+These benches were rerun at tt, slow_cold and fast_hot with nominal devices and the buffer extracted after R4 went from 32.7 k to 20.4 k.
+
+| Bench | Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| psrr | PSRR at 10 kHz, R4 32.7 k | 41.31 dB | 52.79 dB | 43.68 dB |
+| psrr | PSRR at 10 kHz, R4 20.4 k | 43.24 dB | 43.75 dB | 44.97 dB |
+| psrr | VOUT, R4 32.7 k | 598.71 mV | 596.10 mV | 596.91 mV |
+| psrr | VOUT, R4 20.4 k | 599.49 mV | 597.09 mV | 597.37 mV |
+| noise | Output noise, 10 Hz to 100 kHz, R4 32.7 k | 65.69 uV | 58.20 uV | 70.98 uV |
+| noise | Output noise, 10 Hz to 100 kHz, R4 20.4 k | 65.80 uV | 58.41 uV | 71.06 uV |
+| core_loop | Phase margin, R4 32.7 k | 63.76 deg | 70.29 deg | 56.66 deg |
+| core_loop | Phase margin, R4 20.4 k | 63.59 deg | 70.38 deg | 56.72 deg |
+| startup_frozen | Settle time, R4 32.7 k | 12.54 us | 15.50 us | 10.28 us |
+| startup_frozen | Settle time, R4 20.4 k | 12.23 us | 15.56 us | 8.86 us |
+| startup_frozen | Supply current, R4 32.7 k | 140.32 uA | 123.04 uA | 159.14 uA |
+| startup_frozen | Supply current, R4 20.4 k | 140.33 uA | 123.05 uA | 159.15 uA |
+| tempco | Worst of three supplies, R4 32.7 k | 17.54 ppm/C | 36.69 ppm/C | 18.16 ppm/C |
+| tempco | Worst of three supplies, R4 20.4 k | 16.50 ppm/C | 35.68 ppm/C | 19.83 ppm/C |
+| startup | Settle time, R4 20.4 k | 12.43 us | 15.87 us | 9.69 us |
+| startup | Supply current, R4 20.4 k | 143.00 uA | 124.75 uA | 164.63 uA |
+| system | VOUT, R4 20.4 k | 597.77 mV | 603.32 mV | 595.70 mV |
+| rotate | VOUT, R4 20.4 k | 597.87 mV | 603.31 mV | 595.67 mV |
+| rotate | Ripple, R4 20.4 k | 3.39 mV | 4.26 mV | 3.79 mV |
+
+The supply rejection moved most. It rose by 1.9 dB at tt and 1.3 dB at fast_hot, and fell from 52.8 to 43.8 dB at slow_cold, which is the trade that the design note describes. VOUT at the psrr operating point rose by 0.5 to 1.0 mV. The fast_hot settle time of the frozen start-up fell from 10.28 to 8.86 us. Noise, loop margin, supply current and the temperature coefficient moved by less than 0.3 uV, 0.2 deg, 0.01 uA and 1.7 ppm/C. The rotate, startup and system benches were run only with the new R4, and every figure meets its row.
+
+## Run times
+
+| Run | Simulations | CPU time |
+| --- | --- | --- |
+| make startup-mismatch | 48 | 752 s |
+| make crossings, four benches and the line test | 18 | 364 s |
+| tempco, nine points, with psrr, core_loop, noise and startup_frozen at the three main corners | 21 | 402 s |
+| tempco alone, nine points | 9 | 97 s |
+| make false-state | 1 | 24 s |
+| rotate, startup and system at the three main corners | 9 | 3421 s |
+| psrr, core_loop, noise and startup_frozen with R4 at 32.7 k | 12 | 305 s |
+| tempco before its change, nine points | 9 | 522 s |
