@@ -8,9 +8,11 @@ The reset is released at 0.3 us and passes two synchronizer flops, so the first 
 
 The XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The testbench sets it to 4 (`set xtrtol=4`) and lets the step grow to 20 ns.
 
+The nodesets name the flat nets of the extracted buffer (xdriver0_d1), because signoff rewrites dotted names only below a cell that the testbench places itself. The testbench therefore cannot run on the schematic (`--schematic`) as written, and the schematic budget of 60 s was not measured.
+
 ## Run time
 
-These figures are ngspice's transient time or the CPU time of `signoff sim` for one run on one thread, with the extracted buffer.
+The CPU time is the user time of `signoff sim` (under `/usr/bin/time`) divided by the number of runs, one thread a run, with the extracted buffer. Other simulations shared the machine during these runs, so a run alone can be somewhat faster.
 
 | Testbench | Corner | Samples | Time points accepted | Rejected | CPU per run |
 | --- | --- | --- | --- | --- | --- |
@@ -23,7 +25,24 @@ These figures are ngspice's transient time or the CPU time of `signoff sim` for 
 | before | slow_cold | 16 | | | 261 s |
 | as now | slow_cold | 16 | 5,680 to 5,850 | 2,330 to 2,430 | 91 s |
 
-The device load still takes about three quarters of the time. Each clock edge costs about 80 time points, and each hand-over about 700, most of them in the 50 ns after the clock edge, where the drivers' gates switch. A trtol of 7 was not kept, because it stopped two samples at slow_cold with "timestep too small" in the start-up's npn13G2 devices (xstartup.xqba) in an earlier run.
+The device load still takes about three quarters of the time. Each clock edge costs about 80 time points, and each hand-over about 700, most of them in the 50 ns after the clock edge, where the drivers' gates switch. A trtol of 7 was not kept, because it stopped two samples at slow_cold with "timestep too small" in the start-up's npn13G2 devices (xstartup.xqba) in an earlier 16 us run from the transient operating point.
+
+## Runs over the mismatch samples
+
+Every run below reached its operating point without the transient fallback: by plain Newton at tt and slow_cold, and by source stepping at fast_hot, where the core alone already needs it.
+
+| Testbench | Corner | Samples | Worst vout_mv | Worst ripple_mv | CPU per run |
+| --- | --- | --- | --- | --- | --- |
+| before | tt | nominal | 597.24 | 3.392 | 207 s |
+| as now | tt | nominal | 597.24 | 3.409 | 93 s |
+| before | slow_cold | 16 | 588.62 | 6.800 | 261 s |
+| as now | slow_cold | 16 | 588.62 | 6.825 | 85 to 99 s, 90 s on average |
+| as now | tt | 16 | 585.92 | 6.159 | 90 to 152 s, 109 s on average |
+| as now | fast_hot | 16 | 582.48 | 6.453 | 89 to 170 s, 117 s on average |
+
+The CPU time of a run followed the load of the machine, not the run. Every run took 27,500 to 28,600 Newton iterations at tt and slow_cold and 31,100 to 32,000 at fast_hot, with 5,700 to 5,900 time points, but between 3.2 and 5.4 ms an iteration. The runs above 150 s were made while other long simulations shared the machine. The per-run figures of the mismatch runs are ngspice's transient time. The user time of the tt and fast_hot command came to 122 s a run, with the operating point and the post script.
+
+The ripple row still misses its 6 mV limit in samples 3 and 11 at slow_cold, sample 11 at tt and sample 11 at fast_hot. tt and fast_hot were not rerun with the testbench as it was before, so their figures were compared on nominal devices at tt only.
 
 ## Figures against the 16 us run
 
@@ -49,6 +68,6 @@ The figures of the shortened run were compared with those of the testbench as it
 | slow_cold | 15 | 611.296 | 611.278 | 5.064 | 5.055 |
 | slow_cold | 16 | 602.578 | 602.578 | 4.787 | 4.788 |
 
-Over the 16 samples at slow_cold, vout_mv moved by 0.035 mV at most and ripple_mv by 0.047 mV at most (sample 3). The worst figures were 588.62 mV and 6.80 mV before, and 588.62 mV and 6.83 mV now. The ripple row still misses its 6 mV limit in samples 3 and 11, as before.
+Over the 16 samples at slow_cold, vout_mv moved by 0.035 mV at most and ripple_mv by 0.047 mV at most (sample 3). The worst figures were 588.62 mV and 6.80 mV before, and 588.62 mV and 6.83 mV now.
 
 Sample 3 at slow_cold was also run by hand from the running state for 16 us with trtol 1 and a 2 ns step. Its ripple_mv was 6.719 mV over 5 to 13 us and 6.717 mV over 8 to 16 us, so it had settled by 5 us, and trtol 4 with the 20 ns step moved it by 0.010 mV only. Most of the difference to the testbench as it was before comes from that testbench itself. From the transient operating point, the lowest VOUT over 8 to 16 us was still 0.035 mV below the settled value.
