@@ -6,7 +6,9 @@ requirements and working concrete cases through it by hand. Cases R1 to R13
 came from a first review and case S1 from a second one. Each finding
 below gives the failing case, its severity, the fix now in the design and the
 test or run that covers it. Coverage that comes with later work is marked as
-such, because the first transistor cut is schematic only.
+such, because the first transistor cut is schematic only. A second review
+read the first whole circuit (netlists and the waveforms of a clean-clone CI
+run) and found V1 to V6, which follow the first table.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +52,12 @@ such, because the first transistor cut is schematic only.
        checks VREF, VA and the supply current and voids its figures
        otherwise.
      - Row startup at every corner and the operating-point check of the
-       rotate, tempco, psrr, noise and loop benches. The start-up run over 16
-       mismatch samples at each corner is a make target that comes with later
-       work.
+       rotate, tempco, psrr, noise and loop benches. The make target
+       startup-mismatch runs the frozen start-up over 16 mismatch samples at
+       each corner on the extracted buffer. Every sample settled, the worst
+       in 15.66 us (slow_cold, sample 8), and the largest supply current was
+       161.8 uA (fast_hot, sample 11), as the characterisation document
+       records.
    * - R4
      - With Q1 as one npn13G2 instance and Q2 as eight, the 10% area sigma of
        each instance gives a VBE difference of 3.3 mV sigma at 85 C, about
@@ -77,9 +82,12 @@ such, because the first transistor cut is schematic only.
        temperature through the difference of output conductances.
      - Serious
      - R4 in series above R3 sets the VREF source's drain near VBE.
-     - Rows psrr and tempco at every corner and supply. The VOUT line test
-       at 1.08 and 1.32 V at the slow cold corner comes with the corner
-       crossings.
+     - Rows psrr and tempco at every corner and supply. The make target
+       crossings runs the VOUT line test at the slow cold corner, where VOUT
+       moved by 0.64 mV between 1.08 and 1.32 V (psrr bench, extracted
+       buffer). At the crossing fast_hot_low the PSRR first read 37.3 dB,
+       because the VREF source's drain sat 0.1 V above the other branches
+       when hot. A shorter R4 gives 41.5 dB there.
    * - R7
      - Without reset or clock a one-hot ring register can come up as 0000
        (no pair on) or 1111 (four times the GBW, about 14 degrees of margin).
@@ -107,8 +115,11 @@ such, because the first transistor cut is schematic only.
      - Serious
      - The drawn buffer gets its layout key in the main configuration, so
        that the rotate bench simulates its extracted netlist.
-     - Comes with the layout of the buffer. Until then the ripple figure is
-       a schematic figure and says so.
+     - The main configuration lists the buffer's layout, so the rotate
+       bench and every other bench of the whole IP simulate its extracted
+       netlist, and the ripple row is judged on it. The buffer alone is
+       signed off in its own configuration (DRC, LVS and the buffer_ripple
+       row).
    * - R10
      - Above about 10 MHz three pairs conduct at once.
      - Minor
@@ -148,3 +159,75 @@ such, because the first transistor cut is schematic only.
      - Row handover_tail (total current into the shared load within 10%,
        averaged over 5 ns) and row handover_spike at every corner. The
        residual error is part of the ripple row.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - V1
+     - Ripple with mismatch missed its limit on the schematic (9.97 mV at
+       slow_cold, sample 15). One hand-over in every rotation threw a spike
+       beyond both the outgoing and the incoming level.
+     - The cause was confirmed: in mid-crossfade both pairs split their
+       current between load and dump, and the threshold mismatch of the
+       small drain switches becomes an input offset for about 90 ns. With
+       16 um by 1 um switches sample 15 fell to 2.86 mV, but the slower ramps
+       broke the handover_tail row, so the switches were not changed. Not
+       fixed.
+     - Row ripple, judged on the extracted buffer over 16 samples at every
+       corner. It stays on the open list with its figures and attempts.
+   * - V2
+     - A temperature sweep of the core could reach a false DC state, and the
+       tempco row was unmeasured at 1.32 V at tt and slow_cold.
+     - The escape bench starts at tt and 1.32 V from the false state (VREF
+       340.8 mV) and ends at 300.9 mV, so the circuit leaves it and only the
+       solver could hold it. The tempco bench solves at 27 C by plain Newton,
+       sweeps outward, and checks every sweep for a step in VREF.
+     - Rows escape_start and escape, and row tempco at all nine points of
+       process and supply (worst 35.68 ppm/C at slow_cold and 1.32 V in the
+       characterisation run).
+   * - V3
+     - Operating points needed the transient fallback and a nodeset inside
+       rota_buffer, which the extracted netlist drops.
+     - The nodeset left the buffer's netlist. The whole IP is guided from
+       rota_analog and each buffer bench from its own deck, on nets that
+       survive extraction. The rotate bench starts with pair 0 on and turns
+       the transient fallback off.
+     - The design notes Buffer: operating point without its own nodeset and
+       Temperature sweep with the extracted buffer give the method of every
+       bench at every corner. The buffer benches still need gmin stepping at
+       slow_cold, which is allowed, and the rotate and tempco benches name
+       the extracted buffer's flat nets, so they run only on the drawn
+       buffer.
+   * - V4
+     - The handover and buffer_loop benches rebuilt the buffer from its
+       inner blocks, so they would simulate the schematic after drawing.
+     - The handover bench places the listed rota_buffer cell. The buffer's
+       stability on the drawn cell is shown by the buffer_step bench, a
+       step response of the whole buffer frozen and with two pairs on.
+       buffer_loop and handover_tail break the cell open and say that they
+       are schematic only.
+     - Rows handover_spike and buffer_step_overshoot on the extracted cell,
+       rows buffer_loop_pm and handover_tail on the schematic.
+   * - V5
+     - One rotate run took about 230 s of CPU, and CI about 30 minutes.
+     - The rotate bench starts in the running state by plain Newton, runs
+       13 us with a window of 5 to 13 us, and uses trtol 4 with a 20 ns
+       largest step. The figures moved by at most 0.05 mV against the 16 us
+       run over 16 samples at slow_cold.
+     - One rotate run takes about 90 s of CPU on the extracted buffer. The
+       README gives the time of the last CI run.
+   * - V6
+     - PSRR, tempco and noise had little margin, and a layout or a crossing
+       could take them below their limits.
+     - The shorter R4 raised PSRR at tt to 43.2 dB and at the worst crossing
+       to 41.5 dB.
+     - Rows psrr, tempco and noise on the extracted buffer at every corner,
+       and the crossings in the characterisation document.
