@@ -19,29 +19,34 @@ rota is a 600 mV reference with a low-flicker buffered output for an optical-lin
 
 ## Results
 
-Every figure is from the schematic netlists (no layout is drawn yet), made by one whole `signoff run signoff/rota.toml` inside `.ci/run` on a fresh clone. Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
+The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone (24.9 minutes on 8 cores, 153 CPU-minutes). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
 
-| Row | Limit | Figure | Bench | Corners | Status |
-| --- | --- | --- | --- | --- | --- |
-| Output, rotating, 16 samples | 560 to 640 mV | 586.7 mV (fast_hot), range 586.7 to 612.8 mV | rotate | all three | met |
-| Temperature coefficient, box | 80 ppm/C | 75.65 ppm/C (slow_cold, 1.2 V) | tempco | all three at 1.08, 1.2, 1.32 V | open, no operating point at 1.32 V at tt and slow_cold |
-| PSRR at 10 kHz | 40 dB | 41.4 dB (tt) | psrr | all three | met |
-| Rotation ripple, 16 samples | 6 mV | 9.97 mV (slow_cold), 7 of 48 samples above 6 mV | rotate | all three | missed |
-| Output noise, 10 Hz to 100 kHz | 80 uV | 71.0 uV (fast_hot), 65.5 at tt, 58.0 at slow_cold | noise | all three | met |
-| Start-up to 1% | 50 us | 15.8 us (slow_cold) | startup | all three | met |
-| Supply current | 200 uA | 142.0 uA | startup | tt | met |
-| Whole IP with logic, typical | 560 to 640 mV | 598.3 mV | system | tt | met |
-| Whole IP with logic, every corner | 560 to 640 mV | 596.2 mV (fast_hot) | system | all three | met |
-| Core loop phase margin | 45 deg | 56.7 deg (fast_hot) | core_loop | all three | met |
-| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.4 deg (fast_hot) | buffer_loop | all three | met |
-| Hand-over spike | 4 mV | 0.59 mV (fast_hot) | handover | all three | met |
-| Hand-over tail step | 10% | 9.49% (slow_cold) | handover | all three | met |
-| Logic testbench failures | 0 | 0 | logic | RTL in Icarus | met |
-| Model agreement at 1 kHz | 2 dB | not built | model | | open |
-| Flicker reduction (stretch) | 6 dB | not built | model | | open |
-| Logic setup, hold, routing | 0 | not built | flow | | open |
+| Row | Limit | Figure | Bench | Corners | Buffer | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output, rotating, 16 samples | 560 to 640 mV | 582.9 mV (fast_hot, sample 14), range 582.9 to 613.8 mV | rotate | all three | extracted | met |
+| Rotation ripple, 16 samples | 6 mV | 6.82 mV (slow_cold, sample 11), 4 of 48 samples above 6 mV | rotate | all three | extracted | missed |
+| Temperature coefficient, box | 80 ppm/C | 35.68 ppm/C (slow_cold, 1.32 V) | tempco | all three at 1.08, 1.2, 1.32 V | extracted | met |
+| PSRR at 10 kHz | 40 dB | 43.36 dB (tt) | psrr | all three | extracted | met |
+| Output noise, 10 Hz to 100 kHz | 80 uV | 71.06 uV (fast_hot), 65.60 at tt, 58.24 at slow_cold | noise | all three | extracted | met |
+| Start-up to 1% | 50 us | 15.87 us (slow_cold) | startup | all three | extracted | met |
+| Supply current | 200 uA | 143.0 uA | startup | tt | extracted | met |
+| Whole IP with logic, typical | 560 to 640 mV | 597.8 mV | system | tt | extracted | met |
+| Whole IP with logic, every corner | 560 to 640 mV | 595.7 mV (fast_hot) | system | all three | extracted | met |
+| Core loop phase margin | 45 deg | 56.7 deg (fast_hot) | core_loop | all three | not in the bench | met |
+| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.4 deg (fast_hot) | buffer_loop | all three | schematic | met |
+| Buffer step overshoot (own row) | 20% | 7.6% (fast_hot) | buffer_step | all three | extracted | met |
+| Hand-over spike | 4 mV | 2.40 mV (slow_cold) | handover | all three | extracted | met |
+| Hand-over tail step | 10% | 9.49% (slow_cold) | handover_tail | all three | schematic | met |
+| Escape from the false state (own rows) | start at least 330 mV, end 297 to 303 mV | 340.8 mV, then 300.9 mV | escape | tt at 1.32 V | extracted | met |
+| Logic testbench failures | 0 | 0 | logic | RTL in Icarus | | met |
+| Buffer alone, ripple | 6 mV | 4.37 mV (slow_cold), 3.78 at tt, 3.76 at fast_hot | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
+| Model agreement at 1 kHz | 2 dB | not built | model | | | open |
+| Flicker reduction (stretch) | 6 dB | not built | model | | | open |
+| Logic setup, hold, routing | 0 | not built | flow | | | open |
 
-The output noise at 1 kHz is 502 nV/rtHz at tt (noise bench, schematic). The whole CI run took 29.8 minutes on 8 cores, of which the sign-off took 29.6. One rotate run takes about 230 s of CPU at tt.
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
+
+Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 
 The pins, the operating conditions, the rotation and the test-mode procedure are in the [datasheet](doc/datasheet.md). The design review table is in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way has a short note in [doc/notes](doc/notes).
 
@@ -51,7 +56,7 @@ On a fresh machine with the tools below, this command runs every bench of the wh
 
     make typical
 
-This command passes the tests. It builds the logic and the gm/ID tables, runs the unit tests, prints the open items and runs the sign-off whole:
+This command passes the tests. It builds the logic, the gm/ID tables and the buffer's layout, runs the unit tests and the own rule script on the layout, prints the open items and runs both sign-off configurations whole:
 
     make test
 
@@ -65,7 +70,8 @@ This command passes the tests. It builds the logic and the gm/ID tables, runs th
 | ngspice 45 | Every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | The logic in co-simulation and its testbench |
 | IHP SG13G2 kit under $PDK_ROOT | Device models and standard cells |
-| Python 3 with pytest | The gm/ID tables, the post scripts and their tests |
+| Python 3 with pytest and gdstk | The gm/ID tables, the layout script, the post scripts and their tests |
+| Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn buffer, run by signoff; the layout picture |
 
 ## Folders
 
@@ -75,7 +81,8 @@ This command passes the tests. It builds the logic and the gm/ID tables, runs th
 | rtl/, tb/ | rota_ring and its self-checking testbench |
 | benches/ | ngspice decks and their post scripts |
 | model/ | gm/ID table builder |
-| signoff/ | rota.toml, the copied limits (rota.limits.toml, never edited) and the pending list |
+| layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing) and the picture script |
+| signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
 | tests/ | Unit tests of the measurement code |
 | doc/ | Datasheet, design review table, design notes |
 

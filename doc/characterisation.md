@@ -52,7 +52,7 @@ The same target then runs psrr at slow_cold and slow_cold_high, which differ onl
 | psrr operating point at -40 C (slow_cold, slow_cold_high) | 597.09 mV | 597.73 mV | 0.64 mV |
 | tempco sweeps at slow_cold, point at -40 C | 600.98 mV | 601.53 mV | 0.55 mV |
 
-Note that the psrr bench reaches its operating point at both corners only through the transient fallback of ngspice, which stops after 10 us and leaves VOUT about 3.9 mV below the DC solution (design note psrr bench: operating point with the extracted buffer). The second line comes from the tempco bench, which converges by plain Newton and follows the temperature down from 27 C, so it gives the settled level. The change with supply agrees within 0.1 mV, so the line sensitivity at slow_cold is about 2.5 mV/V.
+Note that in this run, made before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at both corners only through the transient fallback of ngspice, which stops after 10 us and leaves VOUT about 3.9 mV below the DC solution (design note psrr bench: operating point with the extracted buffer). With that guidance the bench now converges by plain Newton at slow_cold (design note Buffer: operating point without its own nodeset), and the crossings were not run again. The second line comes from the tempco bench, which converges by plain Newton and follows the temperature down from 27 C, so it gives the settled level. The change with supply agrees within 0.1 mV, so the line sensitivity at slow_cold is about 2.5 mV/V.
 
 ## Temperature coefficient at nine points
 
