@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test gmid layout layout-rules layout-picture unit-test pending signoff test typical \
+.PHONY: all logic logic-test flow gmid layout layout-rules layout-picture unit-test pending signoff test typical \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -24,6 +24,10 @@ logic-test: $(LOGIC_BUILD)/rota_ring_tb.vvp
 
 $(LOGIC_BUILD):
 	mkdir -p $@
+
+# Logic through the stock flow to detailed routing
+flow:
+	python3 flow/run_flow.py
 
 # gm/ID tables
 gmid: build/gmid/nmos_tt.csv
