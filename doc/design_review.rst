@@ -125,7 +125,8 @@ run) and found V1 to V6, which follow the first table.
      - Minor
      - CLK_ROT is specified up to 2 MHz, where the crossfade takes under 10%
        of each pair's on-time.
-     - The datasheet. The flow's SDC comes with the logic flow.
+     - The datasheet, and the flow bench, whose constraints time CLK_ROT
+       at 2 MHz.
    * - R11
      - The npn13G2 card scales IS with Nx only, so the emitter length does not
        change VBE.

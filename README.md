@@ -19,7 +19,7 @@ rota is a 600 mV reference with a low-flicker buffered output for an optical-lin
 
 ## Results
 
-The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone (24.9 minutes on 8 cores, 153 CPU-minutes). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
+The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone (24.9 minutes on 8 cores, 153 CPU-minutes), except the logic flow row. That row comes from `signoff sim signoff/rota.toml flow` run alone on the routed rota_ring, because no CI run has included the flow yet. Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
 
 | Row | Limit | Figure | Bench | Corners | Buffer | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -42,9 +42,9 @@ The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP sim
 | Buffer alone, ripple | 6 mV | 4.37 mV (slow_cold), 3.78 at tt, 3.76 at fast_hot | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
 | Model agreement at 1 kHz | 2 dB | not built | model | | | open |
 | Flicker reduction (stretch) | 6 dB | not built | model | | | open |
-| Logic setup, hold, routing | 0 | not built | flow | | | open |
+| Logic setup, hold, routing | slack at least 0 ns, 0 violations | setup slack 19.62 ns (slow, set by the 20 ns bound on RST_N), hold slack 0.089 ns (fast), 0 routing violations | flow | slow and fast standard-cell libraries, 5% derate, on the routed layout with extracted wires | | met |
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. The planted logic fault leaves the count running under a freeze, and on a patched copy the logic testbench reports 19 failures against none on the clean design. Its run under signoff's fault check has not been made yet. One rotate run takes about 90 s of CPU on the extracted buffer.
 
 Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 
@@ -60,6 +60,10 @@ This command passes the tests. It builds the logic, the gm/ID tables and the buf
 
     make test
 
+This command runs rota_ring through the stock OpenROAD flow to detailed routing in build/flow/ and prints the worst setup and hold slack over the slow and fast corners and the routing violations. It takes about one minute on two threads:
+
+    make flow
+
 `bash .ci/run` installs the Python packages of requirements.txt and then calls `make test`.
 
 ## Tools
@@ -72,6 +76,7 @@ This command passes the tests. It builds the logic, the gm/ID tables and the buf
 | IHP SG13G2 kit under $PDK_ROOT | Device models and standard cells |
 | Python 3 with pytest and gdstk | The gm/ID tables, the layout script, the post scripts and their tests |
 | Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn buffer, run by signoff; the layout picture |
+| OpenROAD flow scripts under $FLOW_HOME, OpenROAD, Yosys with its built-in slang front end | Synthesis, placement, clock tree, routing and timing of rota_ring on the kit's standard cells |
 
 ## Folders
 
@@ -82,8 +87,9 @@ This command passes the tests. It builds the logic, the gm/ID tables and the buf
 | benches/ | ngspice decks and their post scripts |
 | model/ | gm/ID table builder |
 | layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing) and the picture script |
+| flow/ | The flow settings (config.mk), constraints (rota_ring.sdc), track and global routing settings, the timing report and the run script of rota_ring |
 | signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
-| tests/ | Unit tests of the measurement code |
+| tests/ | Unit tests of the measurement code and of the flow's report reading, and the planted faults in tests/faults/ |
 | doc/ | Datasheet, design review table, design notes |
 
 ## Open items

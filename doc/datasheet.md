@@ -37,3 +37,20 @@ A production tester can measure each path and its static noise with the counter 
 2. Drive TEST_FREEZE high. EN switches to that pair at once, with the clock running or stopped. While the clock runs, each rising edge loads TEST_SEL into the count.
 3. Wait for VOUT to settle, then measure VOUT and its noise. Change TEST_SEL for the next pair and wait again.
 4. Drive TEST_FREEZE low. With the clock running, the held pair stays on until the next rising edge, which hands over to the following pair, and the rotation goes on in order. TEST_SEL must be stable for at least one rising edge before the release. With the clock stopped during the freeze, EN returns at once to the last counted pair, and the first rising edge after the clock restarts moves to the next pair.
+
+## Logic timing
+
+The ring counter rota_ring is built from the kit's standard cells and routed with the stock OpenROAD flow (bench flow). The flow holds it to the constraints below. They are checked with the slow library (1.08 V, 125 C) and the fast library (1.32 V, -40 C), a 5% derate on cells and wires, and the extracted wires scaled 11% up at the slow corner and 11% down at the fast one.
+
+| Pin | Constraint | Value |
+| --- | --- | --- |
+| CLK_ROT | Period | 500 ns (2 MHz) |
+| CLK_ROT | Uncertainty, setup and hold | 0.5 ns and 0.1 ns |
+| Every input | Driver | sg13g2_buf_1 |
+| TEST_FREEZE, TEST_SEL1, TEST_SEL0 | Change after a rising edge of CLK_ROT | 0 to 100 ns |
+| RST_N | Change relative to CLK_ROT | Any time |
+| RST_N | Delay to the synchronizer's clear pins | 20 ns at most |
+| EN0 to EN3 | Settled before the next rising edge of CLK_ROT | 100 ns |
+| EN0 to EN3 | Load | 10 fF (an sg13g2_buf_2 input and its wire) |
+
+You can change a test pin outside its window, because every count state decodes to exactly one pair. A freeze released near a rising edge can then leave either of the two neighbouring pairs on.
