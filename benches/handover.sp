@@ -28,45 +28,29 @@ xbuf1 en1 en1_a vdd 0 sg13g2_buf_1
 xbuf2 en2 0 vdd 0 sg13g2_buf_1
 xbuf3 en3 0 vdd 0 sg13g2_buf_1
 
-xdut vdd 0 inp out vrest ib en0 en1 en2 en3 rota_buffer
+xbuffer vdd 0 inp out vrest ib en0 en1 en2 en3 rota_buffer
 
 * customer load
 xcload out 0 cap_cmim w=58u l=58u
 
 * start the buffer from pair 0 on
 * The listed cell is simulated from its extracted netlist, which keeps no nodeset, and its driver
-* logic fails plain Newton from zero. Inner nets are named as in the schematic.
-.nodeset v(out)=0.6 v(xdut.fb)=0.3 v(xdut.da)={0.23+(1.2-vdd)*0.68} v(xdut.db)={0.21+(1.2-vdd)*0.72}
-+ v(xdut.xamp.miller)={0.21+(1.2-vdd)*0.72} v(xdut.vbp)={0.635-(1.2-vdd)*1.37}
-+ v(xdut.vbn_driver)={0.32+(1.2-vdd)*0.47} v(xdut.vbp_driver)={0.62-(1.2-vdd)*1.37}
-+ v(xdut.xpair0.source)={0.635+(1.2-vdd)*0.72} v(xdut.xpair0.tail)={0.69+(1.2-vdd)*0.52}
-+ v(xdut.xpair0.pda)={0.43+(1.2-vdd)*0.66} v(xdut.xpair0.pdb)={0.43+(1.2-vdd)*0.66}
-+ v(xdut.xpair0.gatea)=0.3 v(xdut.xpair0.gateb)=0.3 v(xdut.xpair1.source)=0.3
-+ v(xdut.xpair1.tail)={0.605+(1.2-vdd)*0.3} v(xdut.xpair1.gatea)=0.3 v(xdut.xpair1.gateb)=0.3
-+ v(xdut.xpair2.source)=0.3 v(xdut.xpair2.tail)={0.605+(1.2-vdd)*0.3} v(xdut.xpair2.gatea)=0.3
-+ v(xdut.xpair2.gateb)=0.3 v(xdut.xpair3.source)=0.3 v(xdut.xpair3.tail)={0.605+(1.2-vdd)*0.3}
-+ v(xdut.xpair3.gatea)=0.3 v(xdut.xpair3.gateb)=0.3 v(xdut.csrest0)=0 v(xdut.csrest1)={vdd}
-+ v(xdut.csrest2)={vdd} v(xdut.csrest3)={vdd} v(xdut.gd0)={vdd} v(xdut.gd1)=0 v(xdut.gd2)=0
-+ v(xdut.gd3)=0 v(xdut.gin0)={vdd} v(xdut.gin1)=0 v(xdut.gin2)=0 v(xdut.gin3)=0 v(xdut.gl0)=0
-+ v(xdut.gl1)={vdd} v(xdut.gl2)={vdd} v(xdut.gl3)={vdd} v(xdut.grest0)=0 v(xdut.grest1)={vdd}
-+ v(xdut.grest2)={vdd} v(xdut.grest3)={vdd} v(xdut.tailn0)=0 v(xdut.tailn1)={vdd} v(xdut.tailn2)={vdd}
-+ v(xdut.tailn3)={vdd} v(xdut.tailp0)={vdd} v(xdut.tailp1)=0 v(xdut.tailp2)=0 v(xdut.tailp3)=0
-+ v(xdut.xdriver0.d1)={vdd} v(xdut.xdriver0.d1b)=0 v(xdut.xdriver0.d3)={vdd} v(xdut.xdriver0.d3b)=0
-+ v(xdut.xdriver0.gdpre)=0 v(xdut.xdriver0.glpre)={vdd} v(xdut.xdriver0.xd1.first)=0
-+ v(xdut.xdriver0.xd1.second)={vdd} v(xdut.xdriver0.xd3.first)=0 v(xdut.xdriver0.xd3.second)={vdd}
-+ v(xdut.xdriver1.d1)=0 v(xdut.xdriver1.d1b)={vdd} v(xdut.xdriver1.d3)=0 v(xdut.xdriver1.d3b)={vdd}
-+ v(xdut.xdriver1.gdpre)={vdd} v(xdut.xdriver1.glpre)=0 v(xdut.xdriver1.xd1.first)={vdd}
-+ v(xdut.xdriver1.xd1.second)=0 v(xdut.xdriver1.xd3.first)={vdd} v(xdut.xdriver1.xd3.second)=0
-+ v(xdut.xdriver2.d1)=0 v(xdut.xdriver2.d1b)={vdd} v(xdut.xdriver2.d3)=0 v(xdut.xdriver2.d3b)={vdd}
-+ v(xdut.xdriver2.gdpre)={vdd} v(xdut.xdriver2.glpre)=0 v(xdut.xdriver2.xd1.first)={vdd}
-+ v(xdut.xdriver2.xd1.second)=0 v(xdut.xdriver2.xd3.first)={vdd} v(xdut.xdriver2.xd3.second)=0
-+ v(xdut.xdriver3.d1)=0 v(xdut.xdriver3.d1b)={vdd} v(xdut.xdriver3.d3)=0 v(xdut.xdriver3.d3b)={vdd}
-+ v(xdut.xdriver3.gdpre)={vdd} v(xdut.xdriver3.glpre)=0 v(xdut.xdriver3.xd1.first)={vdd}
-+ v(xdut.xdriver3.xd1.second)=0 v(xdut.xdriver3.xd3.first)={vdd} v(xdut.xdriver3.xd3.second)=0
+* logic fails plain Newton from zero. The guess of rota_analog serves, with the temperature
+* inferred from VDD.
+.include $ROOT/spice/rota_guess_temperature.sp
+.include $ROOT/spice/rota_buffer_guess.sp
+.nodeset v(out)=0.6
+
+* solve with KLU, which ran the rotate bench 13% faster with equal figures
+.options klu
 
 .control
 save v(out)
-tran 0.2n 4.5u
+
+* limit the step to 0.5 ns
+* A 0.2 ns step took three times as long. At tt and slow_cold the spike moved by 0.003 mV
+* and the tail step by 0.04 points of its percentage.
+tran 0.2n 4.5u 0 0.5n
 
 * put the run on a uniform 0.2 ns grid for the post script
 linearize v(out)

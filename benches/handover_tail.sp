@@ -47,9 +47,16 @@ xamp vdd 0 vbp da db out fb rota_buffer_amp
 * customer load
 xcload out 0 cap_cmim w=58u l=58u
 
+* solve with KLU, which ran the rotate bench 13% faster with equal figures
+.options klu
+
 .control
 save v(out) i(vload_a) i(vload_b)
-tran 0.2n 4.5u
+
+* limit the step to 0.5 ns
+* A 0.2 ns step took three times as long. At tt and slow_cold the spike moved by 0.003 mV
+* and the tail step by 0.04 points of its percentage.
+tran 0.2n 4.5u 0 0.5n
 
 * put the run on a uniform 0.2 ns grid for the post script
 linearize v(out) i(vload_a) i(vload_b)

@@ -348,10 +348,6 @@ def test_post_step_refuses_a_missing_step(tmp_path):
 
 # temperature sweeps joined from the corner temperature
 
-def write_sweep(path, temps, volts):
-    write_signals(path, temps, volts)
-
-
 def bowed(temps, bow=3e-3):
     return [0.6 + bow * (1 - ((temp - 22.5) / 62.5) ** 2) for temp in temps]
 
@@ -359,8 +355,8 @@ def bowed(temps, bow=3e-3):
 def split_sweep(folder, start, volts_of):
     down = [start - index * (start + 40) / 25 for index in range(26)]
     up = [start + index * (85 - start) / 25 for index in range(26)] if start < 85 else [85.0]
-    write_sweep(folder / "down.txt", down, volts_of(down))
-    write_sweep(folder / "up.txt", up, volts_of(up))
+    write_signals(folder / "down.txt", down, volts_of(down))
+    write_signals(folder / "up.txt", up, volts_of(up))
 
 
 @pytest.mark.parametrize("start", [27.0, -40.0, 85.0])
@@ -386,14 +382,14 @@ def test_sweep_with_a_step_fails(tmp_path, size):
 def test_sweeps_from_different_states_fail(tmp_path):
     split_sweep(tmp_path, 27.0, bowed)
     up = [27 + index * 58 / 25 for index in range(26)]
-    write_sweep(tmp_path / "up.txt", up, [volt + 0.04 for volt in bowed(up)])
+    write_signals(tmp_path / "up.txt", up, [volt + 0.04 for volt in bowed(up)])
     result = run_post("post_tempco.py", tmp_path, "down.txt,up.txt")
     assert result.returncode != 0 and "different states" in result.stderr
 
 
 def test_sparse_sweep_fails(tmp_path):
     temps = [-40 + 12.5 * index for index in range(11)]
-    write_sweep(tmp_path / "sparse.txt", temps, bowed(temps))
+    write_signals(tmp_path / "sparse.txt", temps, bowed(temps))
     result = run_post("post_tempco.py", tmp_path, "sparse.txt")
     assert result.returncode != 0 and "gap" in result.stderr
 
@@ -416,6 +412,6 @@ def test_hot_bend_is_not_a_step(tmp_path):
     # slope falls from 53 to 19 uV/C over the top 25 C, as at fast_hot and 1.08 V
     temps = [85 - 5 * index for index in range(26)][::-1]
     volts = [0.595 - 0.02 * 5.5e-6 * (temp + 40) + 1e-3 * math.exp((temp - 85) / 12) for temp in temps]
-    write_sweep(tmp_path / "hot.txt", temps, volts)
+    write_signals(tmp_path / "hot.txt", temps, volts)
     result = run_post("post_tempco.py", tmp_path, "hot.txt")
     assert result.returncode == 0, result.stderr
