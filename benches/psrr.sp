@@ -28,6 +28,9 @@ if op_ok
   meas ac supply_gain_db find vdb(vout) at=10e3
   let psrr_db = -supply_gain_db
   echo "psrr_db = $&psrr_db"
+
+  * write the supply gain curve for the datasheet
+  wrdata psrr.txt vdb(vout)
 else
   echo "operating point out of range: VREF $&vref_op V, VA $&va_op V, supply $&idd_op A, figures void"
 end
