@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test flow gmid layout layout-rules layout-picture unit-test pending signoff test typical \
+.PHONY: all logic logic-test flow gmid layout layout-rules layout-picture unit-test pending signoff test typical plots \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -49,7 +49,7 @@ layout-picture: layout
 
 # Tests and sign-off
 unit-test:
-	python3 -m pytest -q tests
+	python3 -m pytest -v tests
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -60,6 +60,12 @@ signoff: all
 	signoff run signoff/rota_buffer.toml
 
 test: all unit-test layout-rules pending signoff
+
+# Datasheet plots from the run folders of the last sign-off run
+PLOT_RUN ?= build/signoff/rota
+
+plots:
+	python3 doc/plots.py $(PLOT_RUN) --out doc
 
 # Every bench at the typical corner, nominal devices
 BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic
