@@ -48,7 +48,7 @@ The drawn buffer passes the kit's DRC with no error and matches its schematic in
 
 Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 
-The pins, the operating conditions, the rotation and the test-mode procedure are in the [datasheet](doc/datasheet.md). The design review table is in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way has a short note in [doc/notes](doc/notes).
+The pins, the operating conditions, the rotation clock, the electrical characteristics with their curves and the production test are in the [datasheet](doc/datasheet.md). The design review table is in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way has a short note in [doc/notes](doc/notes).
 
 ## Running
 
@@ -64,6 +64,10 @@ This command runs rota_ring through the stock OpenROAD flow to detailed routing 
 
     make flow
 
+This command draws the datasheet's curves into doc/ from the run folders of the last `signoff run` (build/signoff/rota, or another run given as `PLOT_RUN=FOLDER`). It reports each plot that it cannot draw, with the missing or garbled file, and fails after drawing the rest:
+
+    make plots
+
 `bash .ci/run` installs the Python packages of requirements.txt and then calls `make test`.
 
 ## Tools
@@ -74,7 +78,7 @@ This command runs rota_ring through the stock OpenROAD flow to detailed routing 
 | ngspice 45 | Every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | The logic in co-simulation and its testbench |
 | IHP SG13G2 kit under $PDK_ROOT | Device models and standard cells |
-| Python 3 with pytest and gdstk | The gm/ID tables, the layout script, the post scripts and their tests |
+| Python 3 with pytest, gdstk, numpy and matplotlib | The gm/ID tables, the layout script, the post scripts, the datasheet plots and their tests |
 | Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn buffer, run by signoff; the layout picture |
 | OpenROAD flow scripts under $FLOW_HOME, OpenROAD, Yosys with its built-in slang front end | Synthesis, placement, clock tree, routing and timing of rota_ring on the kit's standard cells |
 
@@ -89,8 +93,8 @@ This command runs rota_ring through the stock OpenROAD flow to detailed routing 
 | layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing) and the picture script |
 | flow/ | The flow settings (config.mk), constraints (rota_ring.sdc), track and global routing settings, the timing report and the run script of rota_ring |
 | signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
-| tests/ | Unit tests of the measurement code and of the flow's report reading, and the planted faults in tests/faults/ |
-| doc/ | Datasheet, design review table, design notes |
+| tests/ | Unit tests of the measurement code, of the flow's report reading and of the plot script's readers, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | Datasheet with its curves and their plot script, characterisation, design review table, design notes |
 
 ## Open items
 

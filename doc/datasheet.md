@@ -1,6 +1,21 @@
 # rota datasheet
 
-rota is a 600 mV reference with a low-flicker buffered output for IHP SG13G2, built on sg13_lv devices only. A Banba bandgap core sets 300 mV, and a noninverting buffer with a gain of 2 drives VOUT into up to 5 pF. The buffer's input stage holds four PMOS pairs that take turns under a ring counter, so that each device is on for a quarter of the time and its slow traps are reset while it rests with zero gate-source voltage. The measured figures are in the results table of the README, each with the bench, corner and netlist that made it.
+rota is a 600 mV reference with a low-flicker buffered output for IHP SG13G2, built on sg13_lv devices only. A Banba bandgap core sets 300 mV, and a noninverting buffer with a gain of 2 drives VOUT into up to 5 pF. The buffer's input stage holds four PMOS pairs that take turns under a ring counter, so that each device is on for a quarter of the time and its slow traps are reset while it rests with zero gate-source voltage. A test pin freezes the counter on one pair, so that you can measure each path on its own in production.
+
+```
+            +-------------+  PG, VA  +---------------+
+ VDD ------>| rota_startup|--------->|               |--- VREF 300 mV, C_REF ----+
+            +-------------+          |   rota_core   |--- VREST 300 mV ------+   |
+                                     |  Banba, 9:72  |--- IB_BUF ---------+  |   |
+            +---------------+   VA   |  npn13G2,rppd |                    v  v   v
+            | rota_core_amp |<-------|               |          +----------------------+
+            | 2-stage, NMOS |<-------|               |          |     rota_buffer      |
+            | input pair    |--PG--->|               |          | 4 switched PMOS      |--> VOUT 600 mV, 5 pF
+            +---------------+   VB   +---------------+          | pairs, drain-side    |
+                    ^ IB_AMP (from rota_core)                   | crossfade, gain 2    |
+                                                                +----------------------+
+ CLK_ROT, RST_N, TEST_FREEZE, TEST_SEL[1:0] --> rota_ring (SystemVerilog) --- EN[3:0] ----^
+```
 
 ## Pins
 
@@ -29,6 +44,67 @@ The counter advances on each rising edge of CLK_ROT and turns exactly one pair o
 
 The count is a 2-bit Gray count decoded to one-hot, so exactly one pair is on in every state, also at power-up before any reset. Asserting RST_N puts pair 0 on at once, without a clock. After RST_N is released, pair 0 stays on through two rising edges of CLK_ROT, and the third edge hands over to pair 1. A release inside the recovery window of the first synchronizer flop can add one edge.
 
+## Rotation clock
+
+CLK_ROT is a CMOS input at VDD levels, buffered on chip by an sg13g2_buf_1. The table gives what the clock must meet.
+
+| Quantity | Requirement |
+| --- | --- |
+| Frequency | 1 MHz nominal, 2 MHz at most |
+| Edges | Simulated with 1 ns edges through 100 ohm |
+| Stopped clock | Allowed. The last pair stays on and the buffer keeps working. |
+| TEST_FREEZE, TEST_SEL1, TEST_SEL0 | Change from 0 to 100 ns after a rising edge |
+| RST_N | Asserted at any time, released at any time |
+
+Every figure of the rotating IP below was taken at 1 MHz. Above 2 MHz the hand-over takes more than a tenth of each pair's on-time, and above about 10 MHz three pairs conduct at once. No run covers a clock above 2 MHz. A slower clock leaves each pair on for longer, so its slow traps are reset less often.
+
+## Electrical characteristics
+
+The figures come from values.csv of the CI run of commit 9c63ca7, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed samples at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt samples. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
+
+Every whole-IP bench simulates the buffer from the netlist extracted from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. Note that signoff's netlist column says "schematic" for these rows because the core blocks are not drawn.
+
+| Parameter | Condition | Minimum | Typical | Maximum | Limit | Bench | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Output voltage VOUT | Rotating at 1 MHz, sample furthest from 600 mV over 5 to 13 us | 582.9 mV (fast_hot, sample 14) | 599.2 mV | 613.8 mV (fast_hot, sample 15) | 560 to 640 mV | rotate, 48 samples | Buffer extracted, rest schematic |
+| Rotation ripple | Peak to peak over 5 to 13 us | 3.24 mV (tt, sample 13) | 4.63 mV | 6.82 mV (slow_cold, sample 11) | 6 mV, missed in 4 of 48 samples | rotate, 48 samples | Buffer extracted, rest schematic |
+| Temperature coefficient | Box method over -40 to 85 C, frozen | 1.99 ppm/C (tt, 1.08 V) | 14.3 ppm/C | 35.68 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | tempco, each corner at 1.08, 1.2 and 1.32 V | Buffer extracted, rest schematic |
+| PSRR | 10 kHz, frozen | 43.36 dB (tt) | 43.36 dB | 44.97 dB (fast_hot) | at least 40 dB | psrr | Buffer extracted, rest schematic |
+| Output noise | 10 Hz to 100 kHz, frozen on pair 0, .noise estimate | 58.24 uV rms (slow_cold) | 65.60 uV rms | 71.06 uV rms (fast_hot) | 80 uV rms | noise | Buffer extracted, rest schematic |
+| Output noise density | 1 kHz, frozen on pair 0, .noise estimate | 449.0 nV/sqrt(Hz) (slow_cold) | 502.3 nV/sqrt(Hz) | 535.9 nV/sqrt(Hz) (fast_hot) | none | noise (printed figure vn_1k_nv) | Buffer extracted, rest schematic |
+| Start-up time | To within 1% of the final VOUT, 10 us supply ramp, rotating | 9.69 us (fast_hot) | 12.43 us | 15.87 us (slow_cold) | 50 us | startup | Buffer extracted, rest schematic |
+| Supply current | Rotating at 1 MHz, average over the last 8 us | | 143.0 uA (tt) | | 200 uA at tt | startup | Buffer extracted, rest schematic |
+| Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 1.93 mV (tt) | 1.93 mV | 2.40 mV (slow_cold) | 4 mV | handover | Buffer extracted |
+| Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 595.7 mV (fast_hot) | 597.8 mV | 603.3 mV (slow_cold) | 560 to 640 mV | system | Buffer extracted, rest schematic |
+| Model against ngspice | Output density at 1 kHz, frozen | These figures are added when the model bench runs. | | | 2 dB | model | Model |
+| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair | These figures are added when the model bench runs. | | | at least 6 dB (stretch) | model | Model |
+
+The ripple row is not met. Its cause is the threshold mismatch of the drain switches while two pairs share the load in mid-crossfade, and the attempts to mend it are in the design notes Buffer: drain switch mismatch in mid-crossfade, Buffer: driver kicks on the bias lines and Layout: hand-over spike grows after extraction. ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density will come from the model.
+
+## Typical curves
+
+Each figure names its bench, its corners and its netlist. All but the PSRR curve come from the same CI run as the table, and the make target `plots` draws them again from any run.
+
+![VOUT against temperature](tempco.png)
+
+VOUT against temperature from the tempco bench, counter frozen on pair 0, at tt, slow_cold and fast_hot, each at 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted and the rest schematic.
+
+![PSRR against frequency](psrr.png)
+
+PSRR against frequency from the psrr bench, counter frozen on pair 0, at tt on nominal devices, buffer extracted and the rest schematic. This curve comes from a run of the psrr bench alone, because the CI run above predates the bench writing its curve. Its 43.36 dB at 10 kHz equals the CI figure. A CI run of the current tree draws all three corners.
+
+![Output noise density](noise.png)
+
+Output noise density from the noise bench (.noise estimate), counter frozen on pair 0, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic. The model's frozen and rotating densities beside these curves are added when the model bench runs.
+
+![Start-up](startup.png)
+
+Start-up from the startup bench on a 10 us supply ramp, rotating at 1 MHz, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic.
+
+![Ripple over one rotation](rotate.png)
+
+VOUT over the last complete rotation (8.5 to 12.5 us) from the rotate bench at 1 MHz into 5 pF. Each corner shows its worst ripple sample of the 16 mismatch samples (sample 11 at tt, slow_cold and fast_hot), with the buffer extracted and the rest schematic. The vertical lines mark the rising edges of CLK_ROT. The legend gives the ripple over the whole window of 5 to 13 us.
+
 ## Test mode
 
 A production tester can measure each path and its static noise with the counter frozen on one pair.
@@ -37,6 +113,28 @@ A production tester can measure each path and its static noise with the counter 
 2. Drive TEST_FREEZE high. EN switches to that pair at once, with the clock running or stopped. While the clock runs, each rising edge loads TEST_SEL into the count.
 3. Wait for VOUT to settle, then measure VOUT and its noise. Change TEST_SEL for the next pair and wait again.
 4. Drive TEST_FREEZE low. With the clock running, the held pair stays on until the next rising edge, which hands over to the following pair, and the rotation goes on in order. TEST_SEL must be stable for at least one rising edge before the release. With the clock stopped during the freeze, EN returns at once to the last counted pair, and the first rising edge after the clock restarts moves to the next pair.
+
+## Production test
+
+The production test uses the test mode to check every input pair on its own. Run it at room temperature with VDD at 1.2 V, 5 pF on VOUT and CLK_ROT running at 1 MHz.
+
+1. Release RST_N and let VOUT start. Measure VOUT and the supply current with the counter rotating.
+2. Freeze the counter on pair 0, as described under Test mode. Wait for VOUT to settle, then measure VOUT and its rms noise from 10 Hz to 100 kHz.
+3. Repeat step 2 for pairs 1, 2 and 3.
+4. Compute the mean of the four frozen VOUT readings and the deviation of each pair from it.
+5. Release TEST_FREEZE and check that VOUT returns within its limits.
+
+| Measurement | Limit | Source of the limit |
+| --- | --- | --- |
+| VOUT, rotating | 560 to 640 mV | Specification, output row |
+| Supply current, rotating | 200 uA at most | Specification, supply current row (143.0 uA at tt) |
+| VOUT of each frozen pair | 560 to 640 mV | Specification, output row |
+| Deviation of each frozen pair from the mean of the four | 1.9 mV at most | Worst of the 48 samples of the rotate mismatch run |
+| Output noise of each frozen pair, 10 Hz to 100 kHz | 80 uV rms at most | Specification, noise row |
+
+A pair whose frozen VOUT differs from the mean of the four by more than 1.9 mV is faulty, because no sample of the mismatch run came that far. The number comes from `python3 doc/plots.py RUN --summary` on the CI run above. It averages VOUT in each 1 us slot of the last complete rotation of every rotate sample, from 0.65 to 0.95 us after the clock edge, and takes the deviation of each slot from the mean of the four. The worst was 1.90 mV (fast_hot, sample 12), and the same sample gave 1.87 mV at tt and 1.86 mV at slow_cold. Note that these levels were read while rotating, because no frozen run over the mismatch samples has been made. A single mismatch run of 48 samples does not bound the tail of the distribution, so a small share of good parts may exceed the limit.
+
+A pair whose noise exceeds the limit is faulty even when its VOUT passes. The noise bench simulates pair 0 alone (58.24 to 71.06 uV rms over the corners). The other three pairs are drawn the same way but have no noise run of their own.
 
 ## Logic timing
 
