@@ -204,9 +204,9 @@ Review of the first circuit
      - The design notes Buffer: operating point without its own nodeset and
        Temperature sweep with the extracted buffer give the method of every
        bench at every corner. The buffer benches still need gmin stepping at
-       slow_cold, which is allowed, and the rotate and tempco benches name
-       the extracted buffer's flat nets, so they run only on the drawn
-       buffer.
+       slow_cold, which is allowed. The core and buffer guesses are one
+       file each, included by rota_analog and the benches that place the
+       blocks, so the rotate and tempco benches also run on the schematic.
    * - V4
      - The handover and buffer_loop benches rebuilt the buffer from its
        inner blocks, so they would simulate the schematic after drawing.
@@ -222,9 +222,12 @@ Review of the first circuit
      - The rotate bench starts in the running state by plain Newton, runs
        13 us with a window of 5 to 13 us, and uses trtol 4 with a 20 ns
        largest step. The figures moved by at most 0.05 mV against the 16 us
-       run over 16 samples at slow_cold.
-     - One rotate run takes about 90 s of CPU on the extracted buffer. The
-       README gives the time of the last CI run.
+       run over 16 samples at slow_cold. The rotate, startup, system and
+       hand-over benches solve with KLU, and the startup bench records 40 us
+       with trtol 4.
+     - One rotate run takes about 90 s of CPU on the extracted buffer and
+       67 s on the schematic, against 60 s. The README gives the time of the
+       last CI run.
    * - V6
      - PSRR, tempco and noise had little margin, and a layout or a crossing
        could take them below their limits.

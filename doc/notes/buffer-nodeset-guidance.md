@@ -2,16 +2,19 @@
 
 ## Guidance in use
 
-The buffer is simulated from its extracted netlist in every bench that instantiates it, and that netlist replaces the whole subcircuit text, nodesets included. spice/rota_buffer.sp therefore carries no nodeset. Without guidance the buffer fails plain Newton from a start at zero, because its loop and its driver logic (four or more static gates in a row) do not converge that way, and the core of the whole IP converges only by plain Newton at tt and slow_cold. The guidance now sits outside the cell, in two places:
+The buffer is simulated from its extracted netlist in every bench that instantiates it, and that netlist replaces the whole subcircuit text, nodesets included. spice/rota_buffer.sp therefore carries no nodeset. Without guidance the buffer fails plain Newton from a start at zero, because its loop and its driver logic (four or more static gates in a row) do not converge that way, and the core of the whole IP converges only by plain Newton at tt and slow_cold. The guidance now sits outside the cell, in one file for each block, which the decks include:
 
-| Place | Names | Levels |
+| File | Included by | Names |
 | --- | --- | --- |
-| rota_analog, beside the core's nodeset | v(xbuffer.xpair0.source), port nets by their outer name (v(vout)) | Analog nodes follow rota_op_temp and VDD in the same form as the core's nodes |
-| handover, buffer_rotate and buffer_step benches | v(xdut.xpair0.source), v(out) | Analog nodes follow VDD, which stands for the corner (1.08 V cold, 1.32 V hot) |
+| spice/rota_guess_temperature.sp | rota_analog, core_loop, handover, buffer_rotate, buffer_step | rota_op_temp and dtemp, inferred from VDD (1.08 V cold, 1.32 V hot) unless the bench sets rota_op_temp |
+| spice/rota_core_guess.sp | rota_analog, core_loop | v(va), v(xcore.nq2) and the other core, amplifier and start-up nets |
+| spice/rota_buffer_guess.sp | rota_analog, handover, buffer_rotate, buffer_step | v(xbuffer.xpair0.source) and the other 93 buffer nets, under an instance named xbuffer |
 
-signoff rewrites the inner names for the extracted netlist (xpair0.source becomes xpair0_source), so you write them as in the schematic. Every net that the nodeset holds is labelled in the drawn cell.
+Each deck adds the nodeset of its own output net (v(vout) or v(out)). The buffer benches name their instance of rota_buffer xbuffer, so that the same file serves them and rota_analog. The rotate and tempco benches once carried their own copies on the flat extracted names. The buffer benches once had a guess of their own that followed VDD alone. Those copies were removed, and on nominal devices at the three corners every bench reached its operating point by the same method as before (rotate, tempco at nine points, psrr, noise, startup, system, core_loop, buffer_loop, handover, handover_tail, buffer_step, escape and buffer_rotate). Every figure stayed equal except those of handover and handover_tail, whose step limit changed in the same run. They moved by 0.003 mV and 0.04 points of the tail percentage, as much as the step limit had moved them alone with the old guess.
 
-Both nodesets describe pair 0 on and pairs 1 to 3 at rest, which is the state after reset and in every frozen bench. They hold 94 nets:
+signoff inlines each included file and rewrites the inner names for the extracted netlist (xpair0.source becomes xpair0_source), so you write them as in the schematic. Every net that the nodeset holds is labelled in the drawn cell.
+
+The buffer guess describes pair 0 on and pairs 1 to 3 at rest, which is the state after reset and in every frozen bench. They hold 94 nets:
 
 | Group | Nets |
 | --- | --- |

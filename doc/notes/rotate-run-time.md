@@ -8,7 +8,7 @@ The reset is released at 0.3 us and passes two synchronizer flops, so the first 
 
 The XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The testbench sets it to 4 (`set xtrtol=4`) and lets the step grow to 20 ns.
 
-The nodesets name the flat nets of the extracted buffer (xdriver0_d1), because signoff rewrites dotted names only below a cell that the testbench places itself. The testbench therefore cannot run on the schematic (`--schematic`) as written, and the schematic budget of 60 s was not measured.
+The buffer's guess comes from rota_analog (spice/rota_buffer_guess.sp), whose inner names signoff maps onto the schematic or the extracted netlist, so the testbench also runs on the schematic (`--schematic`). At tt on nominal devices a schematic run took 66.8 s of ngspice transient time against the budget of 60 s, with two other simulations on the machine. It is listed as unmet in signoff/pending.
 
 ## Run time
 
@@ -71,3 +71,10 @@ The figures of the shortened run were compared with those of the testbench as it
 Over the 16 samples at slow_cold, vout_mv moved by 0.035 mV at most and ripple_mv by 0.047 mV at most (sample 3). The worst figures were 588.62 mV and 6.80 mV before, and 588.62 mV and 6.83 mV now.
 
 Sample 3 at slow_cold was also run by hand from the running state for 16 us with trtol 1 and a 2 ns step. Its ripple_mv was 6.719 mV over 5 to 13 us and 6.717 mV over 8 to 16 us, so it had settled by 5 us, and trtol 4 with the 20 ns step moved it by 0.010 mV only. Most of the difference to the testbench as it was before comes from that testbench itself. From the transient operating point, the lowest VOUT over 8 to 16 us was still 0.035 mV below the settled value.
+
+## KLU and the rest of the CI run
+
+The deck now sets `.options klu`. On slow_cold samples 3 and 11, rerun from the run folders of a CI run with equal seeds, KLU took 95 and 98 s against 110 and 113 s with the default solver, and ripple_mv moved by 0.003 mV at most (6.827 against 6.824 mV). A reltol of 1e-3 took 58 and 65 s but moved ripple_mv by 0.11 and 0.07 mV, so it was not kept.
+
+In the clean-clone CI run before these changes (24.9 minutes on 8 cores), the 48 rotate runs filled the first 11 minutes, and the three startup runs, which signoff starts only after them, took 11 to 12 minutes more. The startup deck now runs a 40 us record with a trtol of 4 and KLU. On the 60 us records of that CI run, the settle time measured at 40 us was equal at all three corners. On nominal devices at the three corners it ran in 235 to 240 s, the system deck in 150 to 157 s and the handover deck in 44 to 53 s, with five simulations on the machine, against 650 to 730 s, 250 to 280 s and 154 to 158 s in the CI run. Their figures stayed equal, except the hand-over figures that moved as given in the deck.
+
