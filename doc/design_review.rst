@@ -226,7 +226,7 @@ Review of the first circuit
        hand-over benches solve with KLU, and the startup bench records 40 us
        with trtol 4.
      - One rotate run takes about 90 s of CPU on the extracted buffer and
-       67 s on the schematic, against 60 s. The README gives the time of the
+       67 to 89 s on the schematic, against 60 s. The README gives the time of the
        last CI run.
    * - V6
      - PSRR, tempco and noise had little margin, and a layout or a crossing
