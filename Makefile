@@ -45,7 +45,7 @@ layout-picture: layout
 
 # Tests and sign-off
 unit-test:
-	python3 -m pytest -q tests
+	python3 -m pytest -v tests
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -58,7 +58,7 @@ signoff: all
 test: all unit-test layout-rules pending signoff
 
 # Every bench at the typical corner, nominal devices
-BENCHES := rotate startup system tempco psrr noise core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic
+BENCHES := rotate startup system tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/rota.toml $$bench --corner tt --samples 0; done

@@ -74,8 +74,8 @@ run) and found V1 to V6, which follow the first table.
      - No taps. The amplifier compares VA and VB directly, each core branch
        carries about 10 uA to keep R1, R2 and R3 low, and C_REF limits the
        band of the core's white noise.
-     - Row noise. The core's part is printed by the model bench, which comes
-       with later work.
+     - Row noise. The model bench prints the core's part of the output
+       density at 1 kHz (core_1k_nv, 245 nV/rtHz at tt).
    * - R6
      - The VREF source sat at 0.78 V of drain-source voltage against 0.30 V
        for the Q1 and Q2 sources, so the VREF current followed the supply and

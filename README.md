@@ -40,11 +40,13 @@ The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP sim
 | Escape from the false state (own rows) | start at least 330 mV, end 297 to 303 mV | 340.8 mV, then 300.9 mV | escape | tt at 1.32 V | extracted | met |
 | Logic testbench failures | 0 | 0 | logic | RTL in Icarus | | met |
 | Buffer alone, ripple | 6 mV | 4.37 mV (slow_cold), 3.78 at tt, 3.76 at fast_hot | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
-| Model agreement at 1 kHz | 2 dB | not built | model | | | open |
-| Flicker reduction (stretch) | 6 dB | not built | model | | | open |
+| Model agreement at 1 kHz | 2 dB | 0.009 dB (fast_hot), 0.004 at tt, 0.003 at slow_cold | model | all three, nominal devices | extracted | met |
+| Flicker reduction (stretch), model figure | 6 dB | 1.99 dB (fast_hot), 2.05 at tt, 2.16 at slow_cold | model | all three, nominal devices | extracted | missed, gates nothing |
 | Logic setup, hold, routing | 0 | not built | flow | | | open |
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
+The two model rows come from `signoff sim` of the bench model at each corner, not from the CI run above. Both figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held near 2 dB by the buffer's mirror load, which does not rotate. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
+
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. The second circuit fault draws the core amplifier's input pair 16 um wide instead of 160 um. It doubles the model's core part at 1 kHz and is caught by the noise row, with 81.6 uV at tt and 89.5 uV at fast_hot. That was shown by `signoff sim` of a patched copy, and the fault has not yet been through a whole run of the faults. One rotate run takes about 90 s of CPU on the extracted buffer.
 
 Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 
@@ -70,7 +72,7 @@ This command passes the tests. It builds the logic, the gm/ID tables and the buf
 | ngspice 45 | Every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | The logic in co-simulation and its testbench |
 | IHP SG13G2 kit under $PDK_ROOT | Device models and standard cells |
-| Python 3 with pytest and gdstk | The gm/ID tables, the layout script, the post scripts and their tests |
+| Python 3 with pytest, numpy and gdstk | The gm/ID tables, the noise model, the layout script, the post scripts and their tests |
 | Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn buffer, run by signoff; the layout picture |
 
 ## Folders
@@ -80,10 +82,10 @@ This command passes the tests. It builds the logic, the gm/ID tables and the buf
 | spice/ | One subcircuit a file, rota_analog and rota_top, and the d_cosim view of the logic |
 | rtl/, tb/ | rota_ring and its self-checking testbench |
 | benches/ | ngspice decks and their post scripts |
-| model/ | gm/ID table builder |
+| model/ | gm/ID table builder, the noise model (noise.py), its reader of ngspice noise tables (spectra.py) and its bench (bench.py) |
 | layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing) and the picture script |
 | signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
-| tests/ | Unit tests of the measurement code |
+| tests/ | Unit tests of the measurement code and the noise model, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Datasheet, design review table, design notes |
 
 ## Open items
