@@ -68,7 +68,7 @@ plots:
 	python3 doc/plots.py $(PLOT_RUN) --out doc
 
 # Every bench at the typical corner, nominal devices
-BENCHES := rotate startup system tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic
+BENCHES := rotate startup system tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic flow
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/rota.toml $$bench --corner tt --samples 0; done

@@ -60,6 +60,19 @@ def flat_names(text, instance):
     return pattern.sub(lambda match: f"v({instance}.{match.group(1).replace('.', '_')})", text)
 
 
+def inline_includes(text):
+    """Text with every .include of a project file replaced by that file, as signoff does."""
+    pattern = re.compile(r"^\.include \$ROOT/(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+    def expand(match):
+        path = ROOT / match.group(1)
+        if not path.is_file():
+            raise BenchError(f"{path}: included file is missing")
+        return inline_includes(path.read_text()).rstrip("\n")
+
+    return pattern.sub(expand, text)
+
+
 def statements(text):
     """SPICE statements with their continuation lines joined."""
     return re.sub(r"\n\+", " ", text).splitlines()
@@ -68,9 +81,9 @@ def statements(text):
 # decks
 
 def write_ip_deck(folder, env, flat):
-    # Rename the buffer's nets in a copy of rota_analog, because signoff rewrites inner
-    # net names only in the decks that it runs itself.
-    analog = (ROOT / "spice/rota_analog.sp").read_text()
+    # Rename the buffer's nets in a copy of rota_analog with its guesses inlined, because
+    # signoff rewrites inner net names only in the decks that it runs itself.
+    analog = inline_includes((ROOT / "spice/rota_analog.sp").read_text())
     if flat:
         analog = flat_names(analog, "xbuffer")
     (folder / "rota_analog.sp").write_text(analog)
@@ -119,7 +132,7 @@ end
 
 def buffer_nodesets(flat):
     """The buffer's guidance from rota_analog, moved onto the buffer alone."""
-    analog = (ROOT / "spice/rota_analog.sp").read_text()
+    analog = inline_includes((ROOT / "spice/rota_analog.sp").read_text())
     found = [line for line in statements(analog) if line.lower().startswith(".nodeset") and "xbuffer." in line]
     if not found:
         raise BenchError("rota_analog.sp holds no .nodeset for the buffer")
@@ -296,6 +309,13 @@ def main(arguments):
     model_rotating = float(noise.output_density(COMPARE_AT, parameters, rotation))
     reduction = noise.flicker_reduction_db(parameters, rotation)
     pair_share = parameters.pair.flicker / sum(part.flicker for part in [parameters.pair, *parameters.static_parts()])
+
+    # Write the model's output densities for the datasheet
+    # The columns are frequency in Hz, then the frozen and the rotating density in V/sqrt(Hz).
+    frequency = np.logspace(1, 5, 81)
+    frozen = np.sqrt(noise.output_density(frequency, parameters))
+    rotating = np.sqrt(noise.output_density(frequency, parameters, rotation))
+    np.savetxt(folder / "model_density.txt", np.column_stack([frequency, frozen, rotating]), fmt="%.6e")
 
     # Print the figures
     say("every figure below comes from the model except ngspice_frozen_1k_nv")
