@@ -189,3 +189,18 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     assert result.returncode != 0
     assert "model:" in result.stderr
     assert "density_error_db" not in result.stdout
+
+
+def test_includes_are_inlined_in_the_copy_of_rota_analog():
+    print("rota_analog with its guesses inlined and named for the extracted buffer")
+    analog = bench.inline_includes((ROOT / "spice/rota_analog.sp").read_text())
+    assert ".include" not in analog
+    assert "v(xbuffer.xpair0.source)" in analog and "v(xcore.nq2)" in analog
+    assert "v(xbuffer.xpair0_source)" in bench.flat_names(analog, "xbuffer")
+
+
+def test_missing_include_fails(monkeypatch, tmp_path):
+    print("an include of a missing project file")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.inline_includes("* deck\n.include $ROOT/spice/absent.sp\n")
