@@ -14,6 +14,11 @@ xdut vdd 0 vout en0 en1 en2 en3 rota_analog
 cload vout 0 5p
 
 .control
+* guide the operating point for the simulated temperature
+* The guess infers the temperature from VDD, which holds at the main corners only. At a
+* crossing such as slow transistors cold at 1.32 V it would guess 85 C.
+alterparam rota_op_temp=$temp
+reset
 save v(vout) v(xdut.vref) v(xdut.va) i(vdd)
 op
 let vref_op = v(xdut.vref)

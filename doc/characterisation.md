@@ -32,13 +32,13 @@ Every one of the 48 samples started and settled to within 1% of its final VOUT. 
 
 ## Corner crossings
 
-Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above).
+Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=3` with the buffer's guidance in rota_analog. The psrr figures at slow_cold_high and fast_hot_low come from a rerun of psrr alone at those corners after the bench began to set its guess for the simulated temperature (`signoff sim signoff/rota_crossings.toml psrr --samples 0 --corner slow_cold_high,tt,fast_hot_low`). At the other two crossings VDD gives the right temperature, so that change does not apply.
 
 | Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | Buffer loop phase margin | Settle time | Supply current |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_high | 72.8 deg | 44.7 dB | 597.7 mV | 82.1 deg | 15.76 us | 130.4 uA |
-| fast_hot_low | 55.8 deg | 41.5 dB | 595.7 mV | 77.7 deg | 8.46 us | 152.8 uA |
-| slow_best_passives | 57.5 deg | 43.5 dB | 597.4 mV | 75.8 deg | 12.16 us | 148.0 uA |
+| slow_cold_high | 72.8 deg | 45.0 dB | 601.5 mV | 82.1 deg | 15.82 us | 130.4 uA |
+| fast_hot_low | 55.8 deg | 41.5 dB | 595.7 mV | 77.7 deg | 8.47 us | 152.8 uA |
+| slow_best_passives | 57.5 deg | 43.2 dB | 597.7 mV | 75.8 deg | 12.16 us | 148.0 uA |
 | fast_worst_passives | 67.6 deg | 43.7 dB | 602.6 mV | 80.9 deg | 13.27 us | 133.5 uA |
 
 Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, and the worst supply rejection is 41.5 dB at fast_hot_low against 40 dB. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
@@ -49,10 +49,10 @@ The same target then runs psrr at slow_cold and slow_cold_high, which differ onl
 
 | Source of the figure | VOUT at 1.08 V | VOUT at 1.32 V | Change |
 | --- | --- | --- | --- |
-| psrr operating point at -40 C (slow_cold, slow_cold_high) | 597.09 mV | 597.73 mV | 0.64 mV |
+| psrr operating point at -40 C (slow_cold, slow_cold_high) | 600.98 mV | 601.53 mV | 0.55 mV |
 | tempco sweeps at slow_cold, point at -40 C | 600.98 mV | 601.53 mV | 0.55 mV |
 
-Note that in this run, made before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at both corners only through the transient fallback of ngspice, which stops after 10 us and leaves VOUT about 3.9 mV below the DC solution (design note psrr bench: operating point with the extracted buffer). With that guidance the bench now converges by plain Newton at slow_cold (design note Buffer: operating point without its own nodeset), and the crossings were not run again. The second line comes from the tempco bench, which converges by plain Newton and follows the temperature down from 27 C, so it gives the settled level. The change with supply agrees within 0.1 mV, so the line sensitivity at slow_cold is about 2.5 mV/V.
+Both lines agree, so the line sensitivity at slow_cold is about 2.3 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench now sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
 
 ## Temperature coefficient at nine points
 
