@@ -84,7 +84,7 @@ run) and found V1 to V6, which follow the first table.
      - R4 in series above R3 sets the VREF source's drain near VBE.
      - Rows psrr and tempco at every corner and supply. The make target
        crossings runs the VOUT line test at the slow cold corner, where VOUT
-       moved by 0.64 mV between 1.08 and 1.32 V (psrr bench, extracted
+       moved by 0.55 mV between 1.08 and 1.32 V (psrr bench, extracted
        buffer). At the crossing fast_hot_low the PSRR first read 37.3 dB,
        because the VREF source's drain sat 0.1 V above the other branches
        when hot. A shorter R4 gives 41.5 dB there.
