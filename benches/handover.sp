@@ -41,7 +41,7 @@ xcload out 0 cap_cmim w=58u l=58u
 .include $ROOT/spice/rota_buffer_guess.sp
 .nodeset v(out)=0.6
 
-* solve with KLU, which ran the rotate bench 13% faster with equal figures
+* solve with KLU, which ran 13% faster than the default solver in the rotate bench
 .options klu
 
 .control

@@ -47,7 +47,7 @@ xamp vdd 0 vbp da db out fb rota_buffer_amp
 * customer load
 xcload out 0 cap_cmim w=58u l=58u
 
-* solve with KLU, which ran the rotate bench 13% faster with equal figures
+* solve with KLU, which ran 13% faster than the default solver in the rotate bench
 .options klu
 
 .control

@@ -36,8 +36,9 @@ cload vout 0 5p
 + v(xdut.xin_sel1.net1)={vdd} v(xdut.xin_sel0.net1)={vdd} v(xdut.xout0.net1)={vdd} v(xdut.xout1.net1)={vdd}
 + v(xdut.xout2.net1)={vdd} v(xdut.xout3.net1)={vdd} v(xdut.en1)=0 v(xdut.en2)=0 v(xdut.en3)=0
 
-* solve with KLU, which took 13% less time than the default solver with equal figures
-.options klu
+* keep the default solver
+* KLU ran this bench 13% faster, but the operating points of fast_hot samples 4 and 5 then
+* failed source stepping.
 
 .control
 save v(vout) v(xdut.xanalog.vref) v(xdut.xanalog.va) i(vdd)

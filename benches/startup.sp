@@ -21,7 +21,7 @@ xdut vdd 0 vout clk_rot rst_n freeze sel1 sel0 rota_top
 * customer load
 cload vout 0 5p
 
-* solve with KLU, which ran the rotate bench 13% faster with equal figures
+* solve with KLU, which ran 13% faster than the default solver in the rotate bench
 .options klu
 
 .control

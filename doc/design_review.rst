@@ -222,8 +222,8 @@ Review of the first circuit
      - The rotate bench starts in the running state by plain Newton, runs
        13 us with a window of 5 to 13 us, and uses trtol 4 with a 20 ns
        largest step. The figures moved by at most 0.05 mV against the 16 us
-       run over 16 samples at slow_cold. The rotate, startup, system and
-       hand-over benches solve with KLU, and the startup bench records 40 us
+       run over 16 samples at slow_cold. The startup, system and hand-over
+       benches solve with KLU, and the startup bench records 40 us
        with trtol 4.
      - One rotate run takes about 90 s of CPU on the extracted buffer and
        67 to 89 s on the schematic, against 60 s. The README gives the time of the

@@ -74,7 +74,7 @@ Sample 3 at slow_cold was also run by hand from the running state for 16 us with
 
 ## KLU and the rest of the CI run
 
-The deck now sets `.options klu`. On slow_cold samples 3 and 11, rerun from the run folders of a CI run with equal seeds, KLU took 95 and 98 s against 110 and 113 s with the default solver, and ripple_mv moved by 0.003 mV at most (6.827 against 6.824 mV). A reltol of 1e-3 took 58 and 65 s but moved ripple_mv by 0.11 and 0.07 mV, so it was not kept.
+The startup, system and hand-over decks set `.options klu`, and the rotate deck keeps the default solver. On slow_cold samples 3 and 11 of the rotate deck, rerun from the run folders of a CI run with equal seeds, KLU took 95 and 98 s against 110 and 113 s with the default solver, and ripple_mv moved by 0.003 mV at most (6.827 against 6.824 mV). A reltol of 1e-3 took 58 and 65 s but moved ripple_mv by 0.11 and 0.07 mV, so it was not kept. In a clean-clone CI run with KLU, the operating points of fast_hot samples 4 and 5 failed (gmin stepping, then source stepping) and voided both rows of the rotate bench. Rerun with the default solver, both converged by source stepping as before, so KLU was taken out of the rotate deck.
 
 In the clean-clone CI run before these changes (24.9 minutes on 8 cores), the 48 rotate runs filled the first 11 minutes, and the three startup runs, which signoff starts only after them, took 11 to 12 minutes more. The startup deck now runs a 40 us record with a trtol of 4 and KLU. On the 60 us records of that CI run, the settle time measured at 40 us was equal at all three corners. On nominal devices at the three corners it ran in 235 to 240 s, the system deck in 150 to 157 s and the handover deck in 44 to 53 s, with five simulations on the machine, against 650 to 730 s, 250 to 280 s and 154 to 158 s in the CI run. Their figures stayed equal, except the hand-over figures that moved as given in the deck.
 
