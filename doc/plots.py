@@ -328,7 +328,7 @@ def plot_noise_model(run, values, out):
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("density (nV/sqrt(Hz))", fontsize=8)
     axis.legend(fontsize=6)
-    return save(fig, out / "noise_model.png")
+    return save(fig, out / "noise_model.png", dpi=80)
 
 
 def plot_startup(run, values, out):

@@ -19,7 +19,7 @@ rota is a 600 mV reference with a low-flicker buffered output for an optical-lin
 
 ## Results
 
-The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone (24.9 minutes on 8 cores, 153 CPU-minutes), except the logic flow row. That row comes from `signoff sim signoff/rota.toml flow` run alone on the routed rota_ring, because no CI run has included the flow yet. Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
+The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone of commit 3759c3d (18.3 minutes on 8 cores, 129.5 CPU-minutes, exit 0). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
 
 | Row | Limit | Figure | Bench | Corners | Buffer | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP sim
 | Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.4 deg (fast_hot) | buffer_loop | all three | schematic | met |
 | Buffer step overshoot (own row) | 20% | 7.6% (fast_hot) | buffer_step | all three | extracted | met |
 | Hand-over spike | 4 mV | 2.40 mV (slow_cold) | handover | all three | extracted | met |
-| Hand-over tail step | 10% | 9.49% (slow_cold) | handover_tail | all three | schematic | met |
+| Hand-over tail step | 10% | 9.52% (slow_cold) | handover_tail | all three | schematic | met |
 | Escape from the false state (own rows) | start at least 330 mV, end 297 to 303 mV | 340.8 mV, then 300.9 mV | escape | tt at 1.32 V | extracted | met |
 | Logic testbench failures | 0 | 0 | logic | RTL in Icarus | | met |
 | Buffer alone, ripple | 6 mV | 4.37 mV (slow_cold), 3.78 at tt, 3.76 at fast_hot | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
@@ -44,9 +44,9 @@ The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP sim
 | Flicker reduction (stretch), model figure | 6 dB | 1.99 dB (fast_hot), 2.05 at tt, 2.16 at slow_cold | model | all three, nominal devices | extracted | missed, gates nothing |
 | Logic setup, hold, routing | slack at least 0 ns, 0 violations | setup slack 19.62 ns (slow, set by the 20 ns bound on RST_N), hold slack 0.089 ns (fast), 0 routing violations | flow | slow and fast standard-cell libraries, 5% derate, on the routed layout with extracted wires | | met |
 
-The two model rows come from `signoff sim` of the bench model at each corner, not from the CI run above. Both figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held near 2 dB by the buffer's mirror load, which does not rotate. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
+Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held near 2 dB by the buffer's mirror load, which does not rotate. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS (signoff/rota_buffer.toml, SIGNOFF PASS), on 61,354 um2. The planted circuit fault (swapped start-up comparator) is caught by the PSRR row, and the planted layout fault (a missing tap row under a wide NMOS strip) by the project's own rule script. The second circuit fault draws the core amplifier's input pair 16 um wide instead of 160 um. It doubles the model's core part at 1 kHz and is caught by the noise row, with 81.6 uV at tt and 89.5 uV at fast_hot, shown by `signoff sim` of a patched copy. The planted logic fault leaves the count running under a freeze, and on a patched copy the logic testbench reports 19 failures against none on the clean design. Its run under signoff's fault check has not been made yet. One rotate run takes about 90 s of CPU on the extracted buffer.
+rota gives SIGNOFF OPEN, with the ripple row as its one open item, and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 61,354 um2. The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row (-2.6 dB at slow_cold). The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row (89.5 uV at fast_hot). The freeze that no longer loads the count is caught by the logic testbench (19 failures). The missing tap row under a wide NMOS strip is caught by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
 
 Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 

@@ -60,7 +60,7 @@ Every figure of the rotating IP below was taken at 1 MHz. Above 2 MHz the hand-o
 
 ## Electrical characteristics
 
-The figures come from values.csv of the CI run of commit 9c63ca7, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed samples at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt samples. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
+The figures come from values.csv of the CI run of commit 3759c3d, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed samples at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt samples. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
 
 Every whole-IP bench simulates the buffer from the netlist extracted from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. Note that signoff's netlist column says "schematic" for these rows because the core blocks are not drawn.
 
@@ -76,14 +76,14 @@ Every whole-IP bench simulates the buffer from the netlist extracted from its dr
 | Supply current | Rotating at 1 MHz, average over the last 8 us | | 143.0 uA (tt) | | 200 uA at tt | startup | Buffer extracted, rest schematic |
 | Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 1.93 mV (tt) | 1.93 mV | 2.40 mV (slow_cold) | 4 mV | handover | Buffer extracted |
 | Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 595.7 mV (fast_hot) | 597.8 mV | 603.3 mV (slow_cold) | 560 to 640 mV | system | Buffer extracted, rest schematic |
-| Model against ngspice | Output density at 1 kHz, frozen | These figures are added when the model bench runs. | | | 2 dB | model | Model |
-| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair | These figures are added when the model bench runs. | | | at least 6 dB (stretch) | model | Model |
+| Model against ngspice | Output density at 1 kHz, frozen, magnitude of the error | 0.003 dB (slow_cold) | 0.004 dB | 0.009 dB (fast_hot) | 2 dB | model | Model against ngspice, buffer extracted, rest schematic |
+| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair | 1.99 dB (fast_hot) | 2.05 dB | 2.16 dB (slow_cold) | at least 6 dB (stretch, missed) | model | Model, buffer extracted |
 
 The ripple row is not met. Its cause is the threshold mismatch of the drain switches while two pairs share the load in mid-crossfade, and the attempts to mend it are in the design notes Buffer: drain switch mismatch in mid-crossfade, Buffer: driver kicks on the bias lines and Layout: hand-over spike grows after extraction. ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density will come from the model.
 
 ## Typical curves
 
-Each figure names its bench, its corners and its netlist. All but the PSRR curve come from the same CI run as the table, and the make target `plots` draws them again from any run.
+Each figure names its bench, its corners and its netlist. All of them come from the same CI run as the table, and the make target `plots` draws them again from any run.
 
 ![VOUT against temperature](tempco.png)
 
@@ -91,11 +91,15 @@ VOUT against temperature from the tempco bench, counter frozen on pair 0, at tt,
 
 ![PSRR against frequency](psrr.png)
 
-PSRR against frequency from the psrr bench, counter frozen on pair 0, at tt on nominal devices, buffer extracted and the rest schematic. This curve comes from a run of the psrr bench alone, because the CI run above predates the bench writing its curve. Its 43.36 dB at 10 kHz equals the CI figure. A CI run of the current tree draws all three corners.
+PSRR against frequency from the psrr bench, counter frozen on pair 0, at tt, slow_cold and fast_hot on nominal devices, buffer extracted and the rest schematic.
 
 ![Output noise density](noise.png)
 
-Output noise density from the noise bench (.noise estimate), counter frozen on pair 0, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic. The model's frozen and rotating densities beside these curves are added when the model bench runs.
+Output noise density from the noise bench (.noise estimate), counter frozen on pair 0, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic.
+
+![Output noise density, frozen and rotating](noise_model.png)
+
+The same ngspice densities beside the model's frozen and rotating densities from the model bench (4 pairs at 1 MHz), at the same corners. The rotating density comes from the model alone, because ngspice has no periodic noise analysis. Only the input pairs rotate, and the mirror load's flicker, which does not rotate, holds the reduction near 2 dB.
 
 ![Start-up](startup.png)
 
