@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 SUPPLIES = ("1.08", "1.2", "1.32")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -33,26 +36,10 @@ class PlotError(Exception):
 
 def read_columns(path, columns, minimum=2):
     """Rows of exactly `columns` finite numbers from a wrdata table."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise PlotError(f"{path}:{number}: {len(fields)} columns where {columns} were expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < minimum:
-        raise PlotError(f"{path}: {len(rows)} rows, fewer than {minimum}")
-    return np.array(rows)
+    try:
+        return np.array(measure.read_table(path, columns, minimum))
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_curve(path, columns):
@@ -65,11 +52,11 @@ def read_curve(path, columns):
 
 def read_signals(path, count):
     """Time and `count` transient signals, each written by wrdata beside its own time column."""
-    table = read_curve(path, 2 * count)
-    for index in range(1, count):
-        if np.any(table[:, 2 * index] != table[:, 0]):
-            raise PlotError(f"{path}: the signals do not share one time axis")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+    try:
+        time, signals = measure.read_signals(path, count)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    return np.array(time), [np.array(signal) for signal in signals]
 
 
 def read_values(path):
