@@ -178,12 +178,15 @@ Review of the first circuit
        beyond both the outgoing and the incoming level.
      - The cause was confirmed: in mid-crossfade both pairs split their
        current between load and dump, and the threshold mismatch of the
-       small drain switches becomes an input offset for about 90 ns. With
-       16 um by 1 um switches sample 15 fell to 2.86 mV, but the slower ramps
-       broke the handover_tail row, so the switches were not changed. Not
-       fixed.
+       small drain switches becomes an input offset for about 90 ns. The
+       switches are now 2.5 um by 0.75 um, which halves the split error
+       while the pair stays saturated at fast_hot, phase 2 starts earlier,
+       and the layout shields the quiet nets and gives every ramp equal
+       wiring. The worst sample fell from 6.82 mV (4 of 48 above 6 mV) to
+       6.51 mV (1 of 48). Not fixed in full.
      - Row ripple, judged on the extracted buffer over 16 samples at every
-       corner. It stays on the open list with its figures and attempts.
+       corner, and row handover_tail, which bounds the switch size. The
+       ripple row stays on the open list with its figures and attempts.
    * - V2
      - A temperature sweep of the core could reach a false DC state, and the
        tempco row was unmeasured at 1.32 V at tt and slow_cold.

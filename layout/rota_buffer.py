@@ -1,5 +1,6 @@
 """rota_buffer layout"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -63,7 +64,7 @@ SUBCIRCUITS = {
     "rota_buffer_driver": (["VDD", "VSS", "EN", "VBN", "VBP", "TAILN", "TAILP", "CSREST", "GIN", "GREST", "GLN",
                             "GDN"], [
         ("xd1", "rota_buffer_delay", ["VDD", "VSS", "VBN", "VBP", "EN", "d1", "d1b"], {"side": 7}),
-        ("xd3", "rota_buffer_delay", ["VDD", "VSS", "VBN", "VBP", "d1", "d3", "d3b"], {"side": 9.9}),
+        ("xd3", "rota_buffer_delay", ["VDD", "VSS", "VBN", "VBP", "d1", "d3", "d3b"], {"side": 7.5}),
         ("xglnand", "rota_buffer_nand", ["VDD", "VSS", "d1b", "d3b", "glpre"], {}),
         ("xgl", "rota_buffer_ramp", ["VDD", "VSS", "VBN", "VBP", "glpre", "GLN"], {"side": 6.7}),
         ("xgdnand", "rota_buffer_nand", ["VDD", "VSS", "d1", "d3", "gdpre"], {}),
@@ -88,10 +89,10 @@ SUBCIRCUITS = {
         ("xmresta", "nmos", "gatea", "GREST", "VREST", "VSS", 0.5, 0.13, 1),
         ("xmrestb", "nmos", "gateb", "GREST", "VREST", "VSS", 0.5, 0.13, 1),
         ("xmrestcs", "nmos", "source", "CSREST", "VREST", "VSS", 0.5, 4, 1),
-        ("xmloada", "pmos", "DA", "GLN", "pda", "pda", 4, 0.25, 1),
-        ("xmloadb", "pmos", "DB", "GLN", "pdb", "pdb", 4, 0.25, 1),
-        ("xmdumpa", "pmos", "VSS", "GDN", "pda", "pda", 4, 0.25, 1),
-        ("xmdumpb", "pmos", "VSS", "GDN", "pdb", "pdb", 4, 0.25, 1),
+        ("xmloada", "pmos", "DA", "GLN", "pda", "pda", 2.5, 0.75, 1),
+        ("xmloadb", "pmos", "DB", "GLN", "pdb", "pdb", 2.5, 0.75, 1),
+        ("xmdumpa", "pmos", "VSS", "GDN", "pda", "pda", 2.5, 0.75, 1),
+        ("xmdumpb", "pmos", "VSS", "GDN", "pdb", "pdb", 2.5, 0.75, 1),
     ]),
     "rota_buffer_amp": (["VDD", "VSS", "VBP", "DA", "DB", "OUT", "FB"], [
         ("xmla", "nmos", "DA", "DA", "VSS", "VSS", 12, 1, 2),
@@ -161,11 +162,37 @@ TRACK_PITCH = 0.55
 TRACK_SPACE = 0.35
 ROW_WIDTH = 200.0
 SPINE_PITCH = 0.7
+SPINE_GUARD = 3.0
 WIDE_STRIP = 15.0
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+# Stages of a driver row from the left, output stages first
+# The load ramp sits beside the sense inverter on its output, and each NAND beside its ramp,
+# so that the load and dump ramps carry about equal wiring.
+DRIVER_ORDER = ["xcsrest", "xtailp", "xtail", "xgrest", "xload", "xgl", "xglnand", "xgd", "xgdnand", "xd3", "xd1"]
+
+# Net classes for spacing and shielding
+QUIET_NETS = {"DA", "DB", "FB", "INP", "OUT", "xamp.miller"}
+BIAS_NETS = {"VREST", "VBP", "IB"}
+TRACK_GROUPS = ["supply", "quiet", "bias", "gate", "pair0", "pair1", "pair2", "pair3", "driver"]
+
+
+def net_class(net):
+    if net in ("VDD", "VSS"):
+        return "supply"
+    if net in QUIET_NETS:
+        return "quiet"
+    if net in BIAS_NETS:
+        return "bias"
+    if re.fullmatch(r"xpair\d\.gate[ab]", net):
+        return "gate"
+    if net.startswith("xpair"):
+        return net.split(".")[0][1:]
+    return "driver"
 
 
 class Part:
@@ -503,6 +530,12 @@ def shortest(rows, net):
     return min((x for extent in extents for x in extent), key=added)
 
 
+def spine_space(net, other):
+    """Keep spines of nets that swing at a hand-over away from spines of other classes."""
+    classes = {net_class(net), net_class(other)}
+    return SPINE_PITCH if len(classes) == 1 or "supply" in classes else SPINE_GUARD
+
+
 def choose_spines(rows):
     """Give every net that spans rows a Metal4 spine near its pins, clear of other spines and capacitor straps."""
     spans = {}
@@ -523,14 +556,15 @@ def choose_spines(rows):
             x = snap(centre + (step + 1) // 2 * (1 if step % 2 else -1) * 0.35)
             if x < 0.5 or x > width:
                 continue
-            if any(abs(x - other) < SPINE_PITCH and not (high < a or low > b) for other, a, b in placed):
+            if any(abs(x - other) < spine_space(net, neighbour) and not (high < a or low > b)
+                   for other, a, b, neighbour in placed):
                 continue
             if any(abs(x - strap) < SPINE_PITCH for index in range(low, high + 1) for strap in blocked[index]):
                 continue
             break
         else:
             raise RuntimeError(f"no room for the spine of {net}")
-        placed.append((x, low, high))
+        placed.append((x, low, high, net))
         spine_x[net] = x
     return spans, spine_x
 
@@ -556,7 +590,7 @@ def build(floor):
     spans, spine_x = choose_spines(rows)
 
     y = 0.0
-    track_y, track_extent = {}, {}
+    track_y, track_extent, shield_y = {}, {}, []
     for index, row in enumerate(rows):
         # copy the shapes of the parts
         for part, dx, dy in row["parts"]:
@@ -574,11 +608,33 @@ def build(floor):
                 low, high = min(low, spine_x[net]), max(high, spine_x[net])
             centre = (low + high) / 2
             intervals[net] = (min(low - 0.15, centre - 0.4), max(high + 0.15, centre + 0.4))
-        assigned, count = pack_tracks(intervals)
         channel = y + row["height"] + 0.8
-        for net, track in assigned.items():
-            track_y[(index, net)] = channel + 0.3 + track * TRACK_PITCH
-            track_extent[(index, net)] = intervals[net]
+        count, shields = 0, []
+        for group in TRACK_GROUPS:
+            members = {net: extent for net, extent in intervals.items() if net_class(net) == group}
+            if not members:
+                continue
+            if count and group != "supply":
+                shields.append(count)
+                count += 1
+            assigned, used = pack_tracks(members)
+            for net, track in assigned.items():
+                track_y[(index, net)] = channel + 0.3 + (count + track) * TRACK_PITCH
+                track_extent[(index, net)] = intervals[net]
+            count += used
+
+        # Shield each group of tracks from the next with a track on VSS, which joins the VSS
+        # spine, because the pair and driver nets swing at every hand-over.
+        if shields:
+            low = min(extent[0] for extent in intervals.values())
+            high = max(extent[1] for extent in intervals.values())
+            ground = spine_x["VSS"]
+            low, high = min(low, ground - 0.3), max(high, ground + 0.3)
+            for track in shields:
+                ty = channel + 0.3 + track * TRACK_PITCH
+                rect(cell, METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
+                via_box(cell, VIA3, ground, ty)
+                shield_y.append(ty)
 
         # lead each terminal up to its track
         for net, px, py, level in row["pins"]:
@@ -596,7 +652,7 @@ def build(floor):
 
     # draw the spines on Metal4
     for net, x in spine_x.items():
-        ys = [track_y[(index, net)] for index in spans[net]["rows"]]
+        ys = [track_y[(index, net)] for index in spans[net]["rows"]] + (shield_y if net == "VSS" else [])
         rect(cell, METAL4, x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
 
     # label the ports on their spines, or else on their tracks
@@ -633,20 +689,27 @@ def main(target):
     floor.fill([draw(d) for d in block("xamp") + block("xbias")
                 if d["kind"] in ("nmos", "pmos") or d["name"] in ("xamp.xrtop", "xamp.xrbottom")])
 
-    # place the switches of pairs 0 and 1, the input array, then the switches of pairs 2 and 3
-    def switches(pairs):
-        return [mos_device(d) for d in mos for pair in pairs
-                if d["name"].startswith(f"xpair{pair}.") and d not in inputs]
+    def switches(pair):
+        return [mos_device(d) for d in mos if d["name"].startswith(f"xpair{pair}.") and d not in inputs]
 
-    floor.fill(switches([0, 1]))
+    def driver(pair):
+        parts = []
+        for stage in DRIVER_ORDER:
+            parts.extend(draw(d) for d in reversed(block(f"xdriver{pair}.{stage}.")))
+        return parts
+
+    # place each pair's switches in a row beside its driver, around the input array
+    # Every pair then has the same short route from its driver outputs to its switches, so the
+    # ramps of the four pairs carry the same wiring. Pairs 1 and 0 sit below the array and
+    # pairs 2 and 3 above it.
+    for pair in (1, 0):
+        floor.add_row(driver(pair))
+        floor.add_row(switches(pair))
     floor.add_row(input_array(inputs, flipped=False))
     floor.add_row(input_array(inputs, flipped=True))
-    floor.fill(switches([2, 3]))
-
-    # give each driver a row of its own, every capacitor beside its stage
-    # Reverse the driver, so that its output stages sit on the left above the pairs.
-    for index in range(4):
-        floor.add_row([draw(d) for d in reversed(block(f"xdriver{index}."))])
+    for pair in (2, 3):
+        floor.add_row(switches(pair))
+        floor.add_row(driver(pair))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(build(floor))

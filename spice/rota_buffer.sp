@@ -85,9 +85,11 @@ xcramp Y VSS cap_cmim w={side} l={side}
 * driver of one pair
 .subckt rota_buffer_driver VDD VSS EN VBN VBP TAILN TAILP CSREST GIN GREST GLN GDN
 
-* delay of one and of two units
+* phase 1 and phase 2 delays
+* Phase 2 starts once the phase 1 ramps have settled and no later, because both pairs split
+* their drains in between and the switch mismatch acts as an input offset for that time.
 xd1 VDD VSS VBN VBP EN d1 d1b rota_buffer_delay side=7u
-xd3 VDD VSS VBN VBP d1 d3 d3b rota_buffer_delay side=9.9u
+xd3 VDD VSS VBN VBP d1 d3 d3b rota_buffer_delay side=7.5u
 
 * drain crossfade
 * GLN falls at d1 on a rise and rises at d3 on a fall, and GDN does the opposite. The
@@ -136,11 +138,15 @@ xmrestcs source CSREST VREST VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * drain steering between the shared load and the dump
 * The switches stay saturated, so each drain splits by gate voltage alone and the
-* levels of DA, DB and the dump do not enter the split. 0.75 uA/um at L = 0.25 um.
-xmloada DA GLN pda pda sg13_lv_pmos w=4u l=0.25u ng=1
-xmloadb DB GLN pdb pdb sg13_lv_pmos w=4u l=0.25u ng=1
-xmdumpa VSS GDN pda pda sg13_lv_pmos w=4u l=0.25u ng=1
-xmdumpb VSS GDN pdb pdb sg13_lv_pmos w=4u l=0.25u ng=1
+* levels of DA, DB and the dump do not enter the split. In mid-crossfade the threshold
+* step between the A and B sides is an input offset, so the switches run at gm/ID of
+* about 13 to 17 and 1.9 um2 each, about half the split error of 4 um by 0.25 um. A lower W/L
+* or a larger gate takes the pair out of saturation at fast_hot or couples the ramps
+* into the load, which the handover tail row catches.
+xmloada DA GLN pda pda sg13_lv_pmos w=2.5u l=0.75u ng=1
+xmloadb DB GLN pdb pdb sg13_lv_pmos w=2.5u l=0.75u ng=1
+xmdumpa VSS GDN pda pda sg13_lv_pmos w=2.5u l=0.75u ng=1
+xmdumpb VSS GDN pdb pdb sg13_lv_pmos w=2.5u l=0.75u ng=1
 .ends rota_buffer_pair
 
 * shared load, second stage and divider

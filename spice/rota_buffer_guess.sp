@@ -10,8 +10,8 @@
 + v(xbuffer.db)={0.015*vdd+0.193-1.422e-3*dtemp-0.80e-6*dtemp*dtemp} v(xbuffer.xamp.miller)={0.015*vdd+0.193-1.422e-3*dtemp-0.80e-6*dtemp*dtemp}
 + v(xbuffer.vbp)={0.967*vdd-0.528+0.789e-3*dtemp+2.26e-6*dtemp*dtemp} v(xbuffer.vbn_driver)={0.021*vdd+0.296-0.862e-3*dtemp-0.24e-6*dtemp*dtemp}
 + v(xbuffer.vbp_driver)={0.934*vdd-0.501+0.719e-3*dtemp+2.24e-6*dtemp*dtemp} v(xbuffer.xpair0.source)={0.017*vdd+0.615-1.443e-3*dtemp-2.32e-6*dtemp*dtemp}
-+ v(xbuffer.xpair0.tail)={0.070*vdd+0.609-1.164e-3*dtemp-1.60e-6*dtemp*dtemp} v(xbuffer.xpair0.pda)={0.018*vdd+0.409-1.314e-3*dtemp-2.22e-6*dtemp*dtemp}
-+ v(xbuffer.xpair0.pdb)={0.018*vdd+0.408-1.330e-3*dtemp-2.32e-6*dtemp*dtemp} v(xbuffer.xpair0.gatea)=0.3 v(xbuffer.xpair0.gateb)=0.3
++ v(xbuffer.xpair0.tail)={0.070*vdd+0.609-1.164e-3*dtemp-1.60e-6*dtemp*dtemp} v(xbuffer.xpair0.pda)={0.018*vdd+0.479-1.084e-3*dtemp-2.77e-6*dtemp*dtemp}
++ v(xbuffer.xpair0.pdb)={0.018*vdd+0.477-1.109e-3*dtemp-2.93e-6*dtemp*dtemp} v(xbuffer.xpair0.gatea)=0.3 v(xbuffer.xpair0.gateb)=0.3
 + v(xbuffer.xpair1.source)=0.3 v(xbuffer.xpair1.tail)={0.145*vdd+0.434-0.877e-3*dtemp-1.95e-6*dtemp*dtemp}
 + v(xbuffer.xpair1.gatea)=0.3 v(xbuffer.xpair1.gateb)=0.3 v(xbuffer.xpair2.source)=0.3
 + v(xbuffer.xpair2.tail)={0.145*vdd+0.434-0.877e-3*dtemp-1.95e-6*dtemp*dtemp} v(xbuffer.xpair2.gatea)=0.3 v(xbuffer.xpair2.gateb)=0.3

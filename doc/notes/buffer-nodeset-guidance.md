@@ -23,7 +23,7 @@ The buffer guess describes pair 0 on and pairs 1 to 3 at rest, which is the stat
 | Driver outputs | tailn, tailp, csrest, gin, grest, gl and gd of every pair |
 | Driver inside | d1, d1b, d3, d3b, gdpre, glpre and the two inner nodes of each delay stage, in every driver |
 
-The temperature terms in rota_analog were fitted to converged operating points of the whole IP with the extracted buffer (tt at 1.08, 1.2 and 1.32 V, slow_cold at 1.08 V, fast_hot at 1.08 and 1.32 V). Process is folded into temperature, as in the core's nodeset (slow at -40 C, fast at 85 C). A guess indexed by VDD alone failed at slow_cold and 1.32 V, where the tempco bench found no operating point at all. If you change a driver, a pair or the bias, regenerate the nodeset from an operating point of the buffer frozen on pair 0.
+The temperature terms in rota_analog were fitted to converged operating points of the whole IP with the extracted buffer (tt at 1.08, 1.2 and 1.32 V, slow_cold at 1.08 V, fast_hot at 1.08 and 1.32 V). Process is folded into temperature, as in the core's nodeset (slow at -40 C, fast at 85 C). A guess indexed by VDD alone failed at slow_cold and 1.32 V, where the tempco bench found no operating point at all. If you change a driver, a pair or the bias, regenerate the nodeset from an operating point of the buffer frozen on pair 0. When the drain switches became 2.5 um by 0.75 um, the terms of xpair0.pda and xpair0.pdb were fitted again to the operating points of the handover_tail testbench at the three corners (0.559, 0.501 and 0.431 V on pda). With the old terms and 2 um by 0.75 um switches, the tempco sweep at slow_cold and 1.08 V had stepped by 5.5 mV at 24.3 C. With the new terms no sweep showed a step.
 
 ## How each bench reaches its operating point
 

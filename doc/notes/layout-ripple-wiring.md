@@ -112,5 +112,5 @@ The sample missing for variant 2 (sample 6) stopped at 6.85 us, where ngspice en
 
 ## Status
 
-Variant 3 is not in the project yet, so the drawn buffer is still the first cut. A new layout needs the whole of CI again, with every figure of the README and the datasheet drawn anew, and that run was not made with it. The cell would also grow by 22%. Variant 3 stays the next step for the ripple row, together with a fix of the drain switch mismatch in the circuit.
+Variant 3 is now the drawn buffer, together with the smaller split error of the drain switches and the earlier phase 2 of Buffer: drain switch mismatch in mid-crossfade. With those changes the cell measures 69,113 um2, and the ramps carry 23.9 to 25.5 fF (gl) and 21.3 to 24.4 fF (gd) of wiring. The results of the whole IP with it are in that note.
 

@@ -8,7 +8,7 @@ The reset is released at 0.3 us and passes two synchronizer flops, so the first 
 
 The XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The testbench sets it to 4 (`set xtrtol=4`) and lets the step grow to 20 ns.
 
-The buffer's guess comes from rota_analog (spice/rota_buffer_guess.sp), whose inner names signoff maps onto the schematic or the extracted netlist, so the testbench also runs on the schematic (`--schematic`). At tt on nominal devices two schematic runs took 66.8 and 89.0 s of ngspice transient time against the budget of 60 s, each with other simulations on the machine, and 5,369 accepted time points against about 5,760 on the extracted buffer. It is listed as unmet in signoff/pending.
+The buffer's guess comes from rota_analog (spice/rota_buffer_guess.sp), whose inner names signoff maps onto the schematic or the extracted netlist, so the testbench also runs on the schematic (`--schematic`). At tt on nominal devices two schematic runs took 66.8 and 89.0 s of ngspice transient time against the budget of 60 s, each with other simulations on the machine, and 5,369 accepted time points against about 5,760 on the extracted buffer. With the drain switches of 2.5 um by 0.75 um and no other simulation on the machine, a schematic run took 65.8 s. It is listed as unmet in signoff/pending.
 
 ## Run time
 
