@@ -55,8 +55,8 @@ run) and found V1 to V6, which follow the first table.
        rotate, tempco, psrr, noise and loop benches. The make target
        startup-mismatch runs the frozen start-up over 16 mismatch samples at
        each corner on the extracted buffer. Every sample settled, the worst
-       in 15.66 us (slow_cold, sample 8), and the largest supply current was
-       161.8 uA (fast_hot, sample 11), as the characterisation document
+       in 15.66 us (slow_cold, sample 7), and the largest supply current was
+       163.0 uA (fast_hot, sample 7), as the characterisation document
        records.
    * - R4
      - With Q1 as one npn13G2 instance and Q2 as eight, the 10% area sigma of
@@ -195,7 +195,7 @@ Review of the first circuit
        solver could hold it. The tempco bench solves at 27 C by plain Newton,
        sweeps outward, and checks every sweep for a step in VREF.
      - Rows escape_start and escape, and row tempco at all nine points of
-       process and supply (worst 35.68 ppm/C at slow_cold and 1.32 V in the
+       process and supply (worst 33.44 ppm/C at slow_cold and 1.32 V in the
        characterisation run).
    * - V3
      - Operating points needed the transient fallback and a nodeset inside

@@ -1,6 +1,6 @@
 # rota characterisation
 
-rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. Each was run on the current design, with R4 of the core at 20.4 k.
+rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. Each was run on the current design, with R4 of the core at 20.4 k and the buffer's drain switches of 2.5 um by 0.75 um in the shielded layout, except the comparison of R4 near the end, which was made with the buffer as drawn before.
 
 ## How the runs are made
 
@@ -24,24 +24,24 @@ Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V
 
 | Corner | Worst settle time | Sample | Worst supply current | Sample |
 | --- | --- | --- | --- | --- |
-| tt | 12.38 us | 7 | 143.4 uA | 11 |
-| slow_cold | 15.66 us | 8 | 126.6 uA | 11 |
-| fast_hot | 9.43 us | 10 | 161.8 uA | 11 |
+| tt | 12.41 us | 7 | 144.6 uA | 7 |
+| slow_cold | 15.66 us | 7 | 128.0 uA | 7 |
+| fast_hot | 9.44 us | 10 | 163.0 uA | 7 |
 
-Every one of the 48 samples started and settled to within 1% of its final VOUT. The settle times range from 7.33 to 15.66 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 118.4 to 161.8 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The first run, with R4 at 32.7 k, gave the same picture (worst 15.62 us at slow_cold sample 8 and 161.8 uA at fast_hot sample 11), so no start-up change was needed.
+Every one of the 48 samples started and settled to within 1% of its final VOUT. The settle times range from 7.34 to 15.66 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 119.0 to 163.0 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The two earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 uA at fast_hot), so no start-up change was needed. Their sample numbers differ from these, because a new layout redraws the mismatch of every sample.
 
 ## Corner crossings
 
-Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=3` with the buffer's guidance in rota_analog. The psrr figures at slow_cold_high and fast_hot_low come from a rerun of psrr alone at those corners after the bench began to set its guess for the simulated temperature (`signoff sim signoff/rota_crossings.toml psrr --samples 0 --corner slow_cold_high,tt,fast_hot_low`). At the other two crossings VDD gives the right temperature, so that change does not apply.
+Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=8`.
 
 | Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | Buffer loop phase margin | Settle time | Supply current |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_high | 72.8 deg | 45.0 dB | 601.5 mV | 82.1 deg | 15.82 us | 130.4 uA |
-| fast_hot_low | 55.8 deg | 41.5 dB | 595.7 mV | 77.7 deg | 8.47 us | 152.8 uA |
-| slow_best_passives | 57.5 deg | 43.2 dB | 597.7 mV | 75.8 deg | 12.16 us | 148.0 uA |
-| fast_worst_passives | 67.6 deg | 43.7 dB | 602.6 mV | 80.9 deg | 13.27 us | 133.5 uA |
+| slow_cold_high | 72.8 deg | 45.1 dB | 601.5 mV | 81.3 deg | 15.82 us | 130.4 uA |
+| fast_hot_low | 55.8 deg | 41.6 dB | 595.3 mV | 77.9 deg | 8.47 us | 152.8 uA |
+| slow_best_passives | 57.5 deg | 43.2 dB | 597.7 mV | 74.8 deg | 12.18 us | 148.0 uA |
+| fast_worst_passives | 67.6 deg | 43.8 dB | 602.4 mV | 81.0 deg | 13.32 us | 133.5 uA |
 
-Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, and the worst supply rejection is 41.5 dB at fast_hot_low against 40 dB. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
+Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, and the worst supply rejection is 41.6 dB at fast_hot_low against 40 dB. With the buffer as drawn before, the same target gave 41.5 dB there and buffer loop margins within 1 deg of these. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
 
 ### VOUT line test
 
@@ -49,22 +49,22 @@ The same target then runs psrr at slow_cold and slow_cold_high, which differ onl
 
 | Source of the figure | VOUT at 1.08 V | VOUT at 1.32 V | Change |
 | --- | --- | --- | --- |
-| psrr operating point at -40 C (slow_cold, slow_cold_high) | 600.98 mV | 601.53 mV | 0.55 mV |
-| tempco sweeps at slow_cold, point at -40 C | 600.98 mV | 601.53 mV | 0.55 mV |
+| psrr operating point at -40 C (slow_cold, slow_cold_high) | 600.97 mV | 601.52 mV | 0.55 mV |
+| tempco sweeps at slow_cold, point at -40 C | 600.96 mV | 601.51 mV | 0.55 mV |
 
 Both lines agree, so the line sensitivity at slow_cold is about 2.3 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench now sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
 
 ## Temperature coefficient at nine points
 
-Command `signoff sim signoff/rota.toml tempco --samples 0 -j 2 --out build/runs/tempco` (the figures below come from one run that also held psrr, core_loop, noise and startup_frozen at the three main corners), bench tempco (counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, each at VDD 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted. The figure is the box coefficient of VOUT over -40 to 85 C.
+Command `signoff sim signoff/rota.toml tempco --samples 0 -j 8 --out build/runs/tempco`, bench tempco (counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, each at VDD 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted. The figure is the box coefficient of VOUT over -40 to 85 C.
 
 | Corner | 1.08 V | 1.2 V | 1.32 V |
 | --- | --- | --- | --- |
-| tt | 1.99 ppm/C | 14.30 ppm/C | 16.50 ppm/C |
-| slow_cold | 18.91 ppm/C | 33.40 ppm/C | 35.68 ppm/C |
-| fast_hot | 19.83 ppm/C | 12.75 ppm/C | 12.09 ppm/C |
+| tt | 4.06 ppm/C | 12.98 ppm/C | 15.12 ppm/C |
+| slow_cold | 16.89 ppm/C | 31.27 ppm/C | 33.44 ppm/C |
+| fast_hot | 24.57 ppm/C | 17.08 ppm/C | 16.55 ppm/C |
 
-All nine points meet 80 ppm/C, the worst being 35.68 ppm/C at slow_cold and 1.32 V. Each point starts from a plain Newton solution at 27 C and sweeps down to -40 C and up to 85 C, and the post script found no step in any sweep. Before the bench was changed, six of the nine points gave no figure (every tt and every slow_cold point), because the operating point fell back to source stepping or to the transient fallback with the extracted buffer. The design note Temperature sweep with the extracted buffer describes the failure and the fix.
+All nine points meet 80 ppm/C, the worst being 33.44 ppm/C at slow_cold and 1.32 V (35.68 ppm/C with the buffer as drawn before). Each point starts from a plain Newton solution at 27 C and sweeps down to -40 C and up to 85 C, and the post script found no step in any sweep. Before the bench was changed, six of the nine points gave no figure (every tt and every slow_cold point), because the operating point fell back to source stepping or to the transient fallback with the extracted buffer. The design note Temperature sweep with the extracted buffer describes the failure and the fix.
 
 ## Escape from the false state
 
@@ -80,7 +80,7 @@ The bench starts in the false DC state of the core with the start-up injecting, 
 
 ## Effect of the change of R4 at the main corners
 
-These benches were rerun at tt, slow_cold and fast_hot with nominal devices and the buffer extracted after R4 went from 32.7 k to 20.4 k.
+These benches were rerun at tt, slow_cold and fast_hot with nominal devices and the buffer extracted after R4 went from 32.7 k to 20.4 k. The buffer was then drawn as before, with 4 um by 0.25 um drain switches.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -110,11 +110,10 @@ The supply rejection moved most. It rose by 1.9 dB at tt and 1.3 dB at fast_hot,
 
 | Run | Simulations | CPU time |
 | --- | --- | --- |
-| make startup-mismatch | 48 | 752 s |
-| make crossings, four benches and the line test | 18 | 364 s |
-| tempco, nine points, with psrr, core_loop, noise and startup_frozen at the three main corners | 21 | 402 s |
-| tempco alone, nine points | 9 | 97 s |
-| make false-state | 1 | 24 s |
+| make startup-mismatch | 48 | 692 s |
+| make crossings, four benches and the line test | 18 | 135 s |
+| tempco alone, nine points | 9 | 112 s |
+| make false-state | 1 | 20 s |
 | rotate, startup and system at the three main corners | 9 | 3421 s |
 | psrr, core_loop, noise and startup_frozen with R4 at 32.7 k | 12 | 305 s |
 | tempco before its change, nine points | 9 | 522 s |
