@@ -19,34 +19,34 @@ rota is a 600 mV reference with a low-flicker buffered output for an optical-lin
 
 ## Results
 
-The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone of commit 3759c3d (18.3 minutes on 8 cores, 129.5 CPU-minutes, exit 0). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
+The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone of commit a6d269a (16.4 minutes on 8 cores, 117.2 CPU-minutes). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
 
 | Row | Limit | Figure | Bench | Corners | Buffer | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output, rotating, 16 samples | 560 to 640 mV | 582.9 mV (fast_hot, sample 14), range 582.9 to 613.8 mV | rotate | all three | extracted | met |
-| Rotation ripple, 16 samples | 6 mV | 6.82 mV (slow_cold, sample 11), 4 of 48 samples above 6 mV | rotate | all three | extracted | missed |
-| Temperature coefficient, box | 80 ppm/C | 35.68 ppm/C (slow_cold, 1.32 V) | tempco | all three at 1.08, 1.2, 1.32 V | extracted | met |
-| PSRR at 10 kHz | 40 dB | 43.36 dB (tt) | psrr | all three | extracted | met |
-| Output noise, 10 Hz to 100 kHz | 80 uV | 71.06 uV (fast_hot), 65.60 at tt, 58.24 at slow_cold | noise | all three | extracted | met |
-| Start-up to 1% | 50 us | 15.87 us (slow_cold) | startup | all three | extracted | met |
-| Supply current | 200 uA | 143.0 uA | startup | tt | extracted | met |
-| Whole IP with logic, typical | 560 to 640 mV | 597.8 mV | system | tt | extracted | met |
-| Whole IP with logic, every corner | 560 to 640 mV | 595.7 mV (fast_hot) | system | all three | extracted | met |
+| Output, rotating, 16 samples | 560 to 640 mV | 584.9 mV (fast_hot, sample 3), range 584.9 to 607.8 mV | rotate | all three | extracted | met |
+| Rotation ripple, 16 samples | 6 mV | 6.51 mV (slow_cold, sample 8), 1 of 48 samples above 6 mV, 5.64 at tt and 5.84 at fast_hot | rotate | all three | extracted | missed |
+| Temperature coefficient, box | 80 ppm/C | 33.44 ppm/C (slow_cold, 1.32 V) | tempco | all three at 1.08, 1.2, 1.32 V | extracted | met |
+| PSRR at 10 kHz | 40 dB | 43.39 dB (tt) | psrr | all three | extracted | met |
+| Output noise, 10 Hz to 100 kHz | 80 uV | 74.59 uV (fast_hot), 66.34 at tt, 58.56 at slow_cold | noise | all three | extracted | met |
+| Start-up to 1% | 50 us | 15.83 us (slow_cold) | startup | all three | extracted | met |
+| Supply current | 200 uA | 142.6 uA | startup | tt | extracted | met |
+| Whole IP with logic, typical | 560 to 640 mV | 598.7 mV | system | tt | extracted | met |
+| Whole IP with logic, every corner | 560 to 640 mV | 596.1 mV (fast_hot) | system | all three | extracted | met |
 | Core loop phase margin | 45 deg | 56.7 deg (fast_hot) | core_loop | all three | not in the bench | met |
-| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.4 deg (fast_hot) | buffer_loop | all three | schematic | met |
-| Buffer step overshoot (own row) | 20% | 7.6% (fast_hot) | buffer_step | all three | extracted | met |
-| Hand-over spike | 4 mV | 2.40 mV (slow_cold) | handover | all three | extracted | met |
-| Hand-over tail step | 10% | 9.52% (slow_cold) | handover_tail | all three | schematic | met |
+| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.5 deg (slow_cold) | buffer_loop | all three | schematic | met |
+| Buffer step overshoot (own row) | 20% | 8.8% (slow_cold) | buffer_step | all three | extracted | met |
+| Hand-over spike | 4 mV | 0.57 mV (slow_cold) | handover | all three | extracted | met |
+| Hand-over tail step | 10% | 9.66% (fast_hot) | handover_tail | all three | schematic | met |
 | Escape from the false state (own rows) | start at least 330 mV, end 297 to 303 mV | 340.8 mV, then 300.9 mV | escape | tt at 1.32 V | extracted | met |
 | Logic testbench failures | 0 | 0 | logic | RTL in Icarus | | met |
-| Buffer alone, ripple | 6 mV | 4.37 mV (slow_cold), 3.78 at tt, 3.76 at fast_hot | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
-| Model agreement at 1 kHz | 2 dB | 0.009 dB (fast_hot), 0.004 at tt, 0.003 at slow_cold | model | all three, nominal devices | extracted | met |
-| Flicker reduction (stretch), model figure | 6 dB | 1.99 dB (fast_hot), 2.05 at tt, 2.16 at slow_cold | model | all three, nominal devices | extracted | missed, gates nothing |
+| Buffer alone, ripple | 6 mV | 1.36 mV (fast_hot), 0.86 at tt, 1.22 at slow_cold | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
+| Model agreement at 1 kHz | 2 dB | 0.006 dB (fast_hot), 0.005 at tt, 0.002 at slow_cold | model | all three, nominal devices | extracted | met |
+| Flicker reduction (stretch), model figure | 6 dB | 1.61 dB (fast_hot), 1.98 at tt, 2.14 at slow_cold | model | all three, nominal devices | extracted | missed, gates nothing |
 | Logic setup, hold, routing | slack at least 0 ns, 0 violations | setup slack 19.62 ns (slow, set by the 20 ns bound on RST_N), hold slack 0.089 ns (fast), 0 routing violations | flow | slow and fast standard-cell libraries, 5% derate, on the routed layout with extracted wires | | met |
 
-Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held near 2 dB by the buffer's mirror load, which does not rotate. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
+Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held to 1.6 to 2.1 dB by the buffer's mirror load, which does not rotate, and at fast_hot also by the other devices of the buffer. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
 
-rota gives SIGNOFF OPEN, with the ripple row as its one open item, and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 61,354 um2. The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row (-2.6 dB at slow_cold). The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row (89.5 uV at fast_hot). The freeze that no longer loads the count is caught by the logic testbench (19 failures). The missing tap row under a wide NMOS strip is caught by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
+rota gives SIGNOFF OPEN, with the ripple row as its one open item, and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 69,113 um2. The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row (-2.6 dB at slow_cold). The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row (92.4 uV at fast_hot). The freeze that no longer loads the count is caught by the logic testbench (19 failures). The missing tap row under a wide NMOS strip is caught by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
 
 Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 

@@ -50,18 +50,18 @@ The bench prints these figures. Every figure except ngspice_frozen_1k_nv comes f
 
 ## Results
 
-Bench model, nominal devices, buffer extracted, start-up, core and core amplifier from their schematics. The CPU time is the user time of `signoff sim`.
+Bench model, nominal devices, buffer extracted, start-up, core and core amplifier from their schematics. The figures come from the CI run of commit a6d269a. The CPU time is the user time of `signoff sim` in an earlier run of the bench alone, before the drain switches of the buffer changed.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- |
-| density_error_db (model against ngspice) | 0.004 | 0.003 | 0.009 | 2 dB, met |
-| flicker_reduction_db (model) | 2.05 | 2.16 | 1.99 | 6 dB, stretch, missed |
-| model_frozen_1k_nv (model) | 502.1 | 448.9 | 535.4 | |
-| ngspice_frozen_1k_nv (ngspice, whole IP) | 502.3 | 449.0 | 535.9 | |
-| model_rotating_1k_nv (model) | 426.1 | 380.2 | 455.4 | |
-| core_1k_nv (model) | 244.6 | 228.6 | 256.2 | |
+| density_error_db (model against ngspice) | 0.005 | 0.002 | 0.006 | 2 dB, met |
+| flicker_reduction_db (model) | 1.98 | 2.14 | 1.61 | 6 dB, stretch, missed |
+| model_frozen_1k_nv (model) | 511.3 | 453.0 | 578.9 | |
+| ngspice_frozen_1k_nv (ngspice, whole IP) | 511.6 | 453.1 | 579.3 | |
+| model_rotating_1k_nv (model) | 435.3 | 383.9 | 503.9 | |
+| core_1k_nv (model) | 244.8 | 228.6 | 257.7 | |
 | divider_1k_nv (model) | 44.0 | 42.5 | 44.6 | |
-| pair_flicker_share_pct (model) | 37.6 | 39.2 | 36.8 | |
+| pair_flicker_share_pct (model) | 36.6 | 38.9 | 30.9 | |
 | CPU per run | 8 s | 13 s | 45 s | 120 s |
 
 The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz):
@@ -69,14 +69,14 @@ The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 H
 | Part | tt flicker | tt white | slow_cold flicker | slow_cold white | fast_hot flicker | fast_hot white |
 | --- | --- | --- | --- | --- | --- | --- |
 | Core | 3037 | 76.5 | 2883 | 69.4 | 3161 | 81.6 |
-| Input pair | 4222 | 21.6 | 3788 | 18.2 | 4490 | 24.2 |
-| Mirror load | 5409 | 15.5 | 4687 | 13.2 | 5853 | 17.4 |
-| Divider | 495 | 15.6 | 499 | 14.3 | 491 | 16.2 |
-| Other | 245 | 10.3 | 192 | 14.1 | 383 | 9.4 |
+| Input pair | 4261 | 21.9 | 3819 | 18.3 | 4517 | 25.1 |
+| Mirror load | 5576 | 16.0 | 4760 | 13.4 | 6555 | 19.5 |
+| Divider | 495 | 15.6 | 499 | 14.3 | 487 | 16.1 |
+| Other | 393 | 10.3 | 203 | 14.1 | 1533 | 9.6 |
 
-The buffer's gain was 1.992, 1.995 and 1.986. The frozen model agrees with ngspice to 0.01 dB because every part comes from .noise at the same operating point. The comparison therefore checks the split of the IP into blocks and the fit of each part, and it would show a path from a block to the output that the blocks alone do not carry.
+The buffer's gain was 1.993, 1.995 and 1.998. The frozen model agrees with ngspice to 0.01 dB because every part comes from .noise at the same operating point. The comparison therefore checks the split of the IP into blocks and the fit of each part, and it would show a path from a block to the output that the blocks alone do not carry.
 
-With the pairs rotating, their own flicker falls by about 46 dB at 10 Hz and 40 dB at 40 Hz, so the buffer's flicker in that band is set by the mirror load and the divider, which do not rotate. The reduction is therefore close to 10 log(1/(1 - share)) of the pair's share, about 2 dB at every corner, against the stretch goal of 6 dB. The design note Model: flicker reduction held by the mirror load gives the cause and what would reach 6 dB.
+With the pairs rotating, their own flicker falls by about 46 dB at 10 Hz and 40 dB at 40 Hz, so the buffer's flicker in that band is set by the mirror load and the divider, which do not rotate. The reduction is therefore close to 10 log(1/(1 - share)) of the pair's share, 1.6 to 2.1 dB, against the stretch goal of 6 dB. At fast_hot the other parts of the buffer carry four times the flicker that they carried with the drain switches of 4 um by 0.25 um (1533 against 383 nV/rtHz at 1 Hz), which lowers the pair's share to 31%. The likely source is the drain switches, which cascode the pair and see it at less drain-source voltage at fast_hot. The design note Model: flicker reduction held by the mirror load gives the cause and what would reach 6 dB.
 
 ## Limits of the model
 

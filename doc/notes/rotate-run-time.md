@@ -78,4 +78,4 @@ The startup, system and hand-over decks set `.options klu`, and the rotate deck 
 
 In the clean-clone CI run before these changes (24.9 minutes on 8 cores), the 48 rotate runs filled the first 11 minutes, and the three startup runs, which signoff starts only after them, took 11 to 12 minutes more. The startup deck now runs a 40 us record with a trtol of 4 and KLU. On the 60 us records of that CI run, the settle time measured at 40 us was equal at all three corners. On nominal devices at the three corners it ran in 235 to 240 s, the system deck in 150 to 157 s and the handover deck in 44 to 53 s, with five simulations on the machine, against 650 to 730 s, 250 to 280 s and 154 to 158 s in the CI run. Their figures stayed equal, except the hand-over figures that moved as given in the deck.
 
-The clean-clone CI run of commit 3759c3d, with the model bench, the flow and four faults, took 18.3 minutes on 8 cores (129.5 CPU-minutes), against 24.9 minutes before these changes.
+The clean-clone CI run of commit 3759c3d, with the model bench, the flow and four faults, took 18.3 minutes on 8 cores (129.5 CPU-minutes), against 24.9 minutes before these changes. The runs in this note were made with the buffer's drain switches of 4 um by 0.25 um and its first-cut layout. The clean-clone CI run of commit a6d269a, with the switches of 2.5 um by 0.75 um and the shielded layout, took 16.4 minutes on 8 cores (117.2 CPU-minutes).
