@@ -70,6 +70,8 @@ The whole IP rotating, with the extracted buffer, in `signoff run signoff/rota.t
 | 2.5 um by 0.75 um, 9.9 um, shielded | 6.21 | 6.45 | 6.39 | 3 of 48 |
 | 2.5 um by 0.75 um, 7.5 um, shielded, as now | 5.64 | 6.51 | 5.84 | 1 of 48 |
 
+The rotate testbench on the schematic was also tried at slow_cold over 16 samples (`--schematic`), as a first look at the switches of 2 um by 1 um. ngspice stopped 3 of the 16 runs of each with "timestep too small" (at the start-up's npn13G2 devices, a standard-cell output or EN0), both with the switches before and with the new ones, so those runs were not used. No run on the extracted buffer stopped this way.
+
 The three samples above 6 mV with the 9.9 um delay were all sample 13. Run again from their run folders with the delay capacitors of the extracted netlist set to 7.5 um, they gave 5.21, 5.63 and 5.32 mV at tt, slow_cold and fast_hot.
 
 ## Status
