@@ -206,20 +206,105 @@ def operating_point(text, names, deck):
 
 # parameters
 
+PAIR_GATE = re.compile(r"xpair(\d+)_gate([ab])")
+GROUPS = ("reset", "windowed", "static")
+
+
+def is_transistor(leaf):
+    return leaf.model.startswith("sg13_lv_") and len(leaf.nets) == 4
+
+
+def channel(leaf):
+    """The two nets that carry an element's current: drain and source, or its two ends."""
+    return (leaf.nets[0], leaf.nets[2]) if is_transistor(leaf) else tuple(leaf.nets[:2])
+
+
 def buffer_group(leaf):
     """Part of the buffer that a leaf element belongs to."""
     if leaf is None:
         return "bench"
     nets = leaf.nets
-    if leaf.model.startswith("sg13_lv_") and len(nets) == 4:
+    if is_transistor(leaf):
         drain, gate, source = nets[:3]
-        if re.fullmatch(r"xpair\d+_gate[ab]", gate):
+        if PAIR_GATE.fullmatch(gate):
             return "pair"
         if gate == "da" and {drain, source} & {"da", "db"}:
             return "load"
     if leaf.model in ("rppd", "r") and set(nets[:2]) in ({"out", "fb"}, {"fb", "vss"}):
         return "divider"
     return "other"
+
+
+def rotation_groups(leaves, ports):
+    """Group of every leaf by what rotation does to it: reset, windowed or static.
+
+    Each pair is found by the gate nets of its input devices, which survive extraction.
+    Its common source is the one channel net that both sides share, and a switch from
+    there to a net inside the cell steers the tail. Every element on the tail net is
+    windowed. The input devices and every element on their gates, drains or common
+    source are reset. Extracted fingers may swap drain and source, so only the pair of
+    channel nets counts.
+    """
+    transistors = {path: leaf for path, leaf in leaves.items() if is_transistor(leaf)}
+    pairs = {}
+    for path, leaf in transistors.items():
+        match = PAIR_GATE.fullmatch(leaf.nets[1])
+        if match:
+            pairs.setdefault(int(match.group(1)), {}).setdefault(match.group(2), []).append(path)
+    if not pairs:
+        raise BenchError("no device of the input pairs was found")
+
+    groups = {path: "static" for path in leaves}
+    for pair, sides in sorted(pairs.items()):
+        if set(sides) != {"a", "b"}:
+            raise BenchError(f"pair {pair} has input devices on one side only")
+
+        # Find the common source, drains and gates
+        inputs = set(sides["a"]) | set(sides["b"])
+        ends = {side: {net for path in paths for net in channel(transistors[path])} for side, paths in sides.items()}
+        common = ends["a"] & ends["b"]
+        if len(common) != 1:
+            raise BenchError(f"pair {pair}: its two sides share {len(common)} channel nets, not one common source")
+        source = common.pop()
+        drains = (ends["a"] | ends["b"]) - {source}
+        gates = {transistors[path].nets[1] for path in inputs}
+
+        # Find the tails steered into the common source
+        tails = set()
+        for path, leaf in transistors.items():
+            if path in inputs or source not in channel(leaf):
+                continue
+            other = [net for net in channel(leaf) if net != source]
+            if other and other[0] not in ports:
+                tails.add(other[0])
+        if not tails:
+            raise BenchError(f"pair {pair}: no tail is steered into its common source {source}")
+
+        # Group the elements of this pair
+        for path, leaf in leaves.items():
+            touched = set(channel(leaf))
+            if touched & tails:
+                groups[path] = "windowed"
+            elif path in inputs or touched & (gates | drains | {source}):
+                groups[path] = "reset"
+    return groups
+
+
+def input_referred(table, group_of, names):
+    """Input-referred flicker and white part of each group, and the buffer's gain."""
+    if table.input is None:
+        raise BenchError(f"{table.path}: no input-referred spectrum")
+    gain_squared = (table.output / table.input) ** 2
+    split = table.split(group_of)
+    parts = {}
+    for name in names:
+        flicker = split.get((name, "flicker"), np.zeros_like(table.output)) / gain_squared
+        white = split.get((name, "white"), np.zeros_like(table.output)) / gain_squared
+        parts[name] = noise.Part(spectra.flicker_coefficient(table.frequency, flicker, *FIT_BAND),
+                                 spectra.white_level(table.frequency, white, *FIT_BAND))
+    band = (table.frequency >= FIT_BAND[0]) & (table.frequency <= FIT_BAND[1])
+    gain = float(np.sqrt(np.mean(gain_squared[band])))
+    return gain, parts, split
 
 
 def buffer_parts(table, netlist):
@@ -229,21 +314,28 @@ def buffer_parts(table, netlist):
     def group(device):
         return buffer_group(spectra.leaf_of(device, "xdut", leaves))
 
-    if table.input is None:
-        raise BenchError(f"{table.path}: no input-referred spectrum")
-    gain_squared = (table.output / table.input) ** 2
-    split = table.split(group)
+    gain, parts, split = input_referred(table, group, ("pair", "load", "divider", "other", "bench"))
     if not any(key[0] == "pair" for key in split):
         raise BenchError(f"{table.path}: no device of the input pairs was found")
-    parts = {}
-    for name in ("pair", "load", "divider", "other", "bench"):
-        flicker = split.get((name, "flicker"), np.zeros_like(table.output)) / gain_squared
-        white = split.get((name, "white"), np.zeros_like(table.output)) / gain_squared
-        parts[name] = noise.Part(spectra.flicker_coefficient(table.frequency, flicker, *FIT_BAND),
-                                 spectra.white_level(table.frequency, white, *FIT_BAND))
-    band = (table.frequency >= FIT_BAND[0]) & (table.frequency <= FIT_BAND[1])
-    gain = float(np.sqrt(np.mean(gain_squared[band])))
     return gain, parts
+
+
+def buffer_groups(table, netlist):
+    """Input-referred noise of the buffer's rotation groups, flicker and white.
+
+    Elements of the bench outside the buffer (the tie cells) count as static.
+    """
+    leaves = spectra.flatten(netlist, "rota_buffer")
+    groups = rotation_groups(leaves, spectra.ports(netlist, "rota_buffer"))
+
+    def group(device):
+        leaf = spectra.leaf_of(device, "xdut", leaves)
+        return "static" if leaf is None else groups[leaf.path]
+
+    _, parts, split = input_referred(table, group, GROUPS)
+    if ("reset", "flicker") not in split:
+        raise BenchError(f"{table.path}: no noise source of the reset group was found")
+    return parts
 
 
 def core_part(table):
@@ -286,49 +378,67 @@ def main(arguments):
     write_buffer_deck(folder, env, flat, bias)
     log = run_ngspice(folder, "buffer.sp")
     operating_point(log, ("out",), "buffer.sp")
-    gain, parts = buffer_parts(spectra.NoiseTable(folder / "buffer.raw"), env["SIGNOFF_NETLIST"])
-    other = noise.Part(parts["other"].flicker + parts["bench"].flicker, parts["other"].white + parts["bench"].white)
-    parameters = noise.Parameters(gain=gain, core=core, pair=parts["pair"], load=parts["load"],
-                                  divider=parts["divider"], other=other)
+    table = spectra.NoiseTable(folder / "buffer.raw")
+    gain, parts = buffer_parts(table, env["SIGNOFF_NETLIST"])
+    groups = buffer_groups(table, env["SIGNOFF_NETLIST"])
+    parameters = noise.Parameters(gain=gain, core=core, **groups)
 
     # Report the parameters
-    say(f"buffer gain {gain:.4f}")
-    for name, part in (("core", core), ("pair", parameters.pair), ("load", parameters.load),
-                       ("divider", parameters.divider), ("other", other)):
-        say(f"{name:8s} flicker {nv(part.flicker):8.1f} nV/rtHz at 1 Hz, white {nv(part.white):6.1f} nV/rtHz, at VREF")
+    say(f"buffer gain {gain:.4f}, parts referred to VREF")
+    for name, part in (("core", core), *parts.items(), *groups.items()):
+        say(f"{name:8s} flicker {nv(part.flicker):8.1f} nV/rtHz at 1 Hz, white {nv(part.white):6.1f} nV/rtHz")
 
-    # Compare the frozen model with the whole IP at 1 kHz
-    model_frozen = float(noise.output_density(COMPARE_AT, parameters))
+    # Compare with the whole IP at 1 kHz and rotate the pairs
     simulated = float(ip.output[ip.at(COMPARE_AT)] ** 2)
-    error_db = spectra.db(model_frozen / simulated)
-    say(f"frozen output at 1 kHz, model {nv(model_frozen):.1f} nV/rtHz, ngspice {nv(simulated):.1f} nV/rtHz")
-
-    # Rotate the pairs
     rotation = noise.Rotation(paths=options.paths, clock=options.clock)
-    say(f"rotation of {rotation.paths} paths, on for {rotation.on_time * 1e6:g} us of every {rotation.period * 1e6:g} us")
-    model_rotating = float(noise.output_density(COMPARE_AT, parameters, rotation))
-    reduction = noise.flicker_reduction_db(parameters, rotation)
-    pair_share = parameters.pair.flicker / sum(part.flicker for part in [parameters.pair, *parameters.static_parts()])
+    say(f"rotation of {rotation.paths} paths, on for {rotation.on_time * 1e6:g} us of every "
+        f"{rotation.period * 1e6:g} us, rest speedup {rotation.traps.rest_speedup:g}")
+    values, density = figures(parameters, parts, simulated, rotation)
 
     # Write the model's output densities for the datasheet
     # The columns are frequency in Hz, then the frozen and the rotating density in V/sqrt(Hz).
-    frequency = np.logspace(1, 5, 81)
-    frozen = np.sqrt(noise.output_density(frequency, parameters))
-    rotating = np.sqrt(noise.output_density(frequency, parameters, rotation))
-    np.savetxt(folder / "model_density.txt", np.column_stack([frequency, frozen, rotating]), fmt="%.6e")
+    np.savetxt(folder / "model_density.txt", density, fmt="%.6e")
 
     # Print the figures
     say("every figure below comes from the model except ngspice_frozen_1k_nv")
-    print(f"density_error_db = {abs(error_db):.3f}")
-    print(f"flicker_reduction_db = {reduction:.3f}")
-    print(f"model_over_ngspice_db = {error_db:.3f}")
-    print(f"model_frozen_1k_nv = {nv(model_frozen):.2f}")
-    print(f"ngspice_frozen_1k_nv = {nv(simulated):.2f}")
-    print(f"model_rotating_1k_nv = {nv(model_rotating):.2f}")
-    print(f"core_1k_nv = {nv(gain**2 * core.density(COMPARE_AT)):.2f}")
-    print(f"divider_1k_nv = {nv(gain**2 * parameters.divider.density(COMPARE_AT)):.2f}")
-    print(f"buffer_white_input_nv = {nv(sum(part.white for part in [parameters.pair, *parameters.static_parts()])):.2f}")
-    print(f"pair_flicker_share_pct = {100 * pair_share:.1f}")
+    for name, value in values.items():
+        print(f"{name} = {value}")
+
+
+def figures(parameters, parts, simulated, rotation):
+    """Figures of the bench, formatted, and the output densities for the datasheet.
+
+    parts is the split of the frozen buffer by device role, and simulated is ngspice's
+    output density of the whole IP at 1 kHz in V^2/Hz.
+    """
+    model_frozen = float(noise.output_density(COMPARE_AT, parameters))
+    error_db = spectra.db(model_frozen / simulated)
+    ideal = noise.Rotation(paths=rotation.paths, clock=rotation.clock,
+                           traps=noise.TrapSet(rest_speedup=noise.IDEAL_RESET))
+    shares = noise.flicker_shares(parameters)
+    buffer_flicker = sum(part.flicker for part in parameters.buffer_groups().values())
+    white = sum(part.white for part in parameters.buffer_groups().values())
+    values = {
+        "density_error_db": f"{abs(error_db):.3f}",
+        "flicker_reduction_db": f"{noise.flicker_reduction_db(parameters, rotation):.3f}",
+        "flicker_reduction_ideal_db": f"{noise.flicker_reduction_db(parameters, ideal):.3f}",
+        "static_flicker_share_pct": f"{100 * shares['static']:.1f}",
+        "reset_flicker_share_pct": f"{100 * shares['reset']:.1f}",
+        "windowed_flicker_share_pct": f"{100 * shares['windowed']:.1f}",
+        "rest_speedup": f"{rotation.traps.rest_speedup:g}",
+        "model_over_ngspice_db": f"{error_db:.3f}",
+        "model_frozen_1k_nv": f"{nv(model_frozen):.2f}",
+        "ngspice_frozen_1k_nv": f"{nv(simulated):.2f}",
+        "model_rotating_1k_nv": f"{nv(noise.output_density(COMPARE_AT, parameters, rotation)):.2f}",
+        "core_1k_nv": f"{nv(parameters.gain**2 * parameters.core.density(COMPARE_AT)):.2f}",
+        "divider_1k_nv": f"{nv(parameters.gain**2 * parts['divider'].density(COMPARE_AT)):.2f}",
+        "buffer_white_input_nv": f"{nv(white):.2f}",
+        "pair_flicker_share_pct": f"{100 * parts['pair'].flicker / buffer_flicker:.1f}",
+    }
+    frequency = np.logspace(1, 5, 81)
+    frozen = np.sqrt(noise.output_density(frequency, parameters))
+    rotating = np.sqrt(noise.output_density(frequency, parameters, rotation))
+    return values, np.column_stack([frequency, frozen, rotating])
 
 
 if __name__ == "__main__":

@@ -7,6 +7,19 @@ import numpy as np
 # reset needs no special case and no inf arithmetic.
 FULL_RESET = 700.0
 
+IDEAL_RESET = np.inf
+
+# Rest speedup of every trap, from fit_rest_speedup(). It fits the multistage reductions
+# measured at f_s = 1 kHz in Section IV of K. Jainwal, M. Sarkar and K. Shah, "Analysis and
+# Validation of Low-Frequency Noise Reduction in MOSFET Circuits Using Variable Duty Cycle
+# Switched Biasing" (IEEE J. Electron Devices Society, 2018).
+REST_SPEEDUP = 2.62
+
+# Section IV of the same paper: n stages switched at f_s = 1 kHz, each on for T / n, and
+# the flicker power over 10 to 40 Hz against one device always on
+REFERENCE_PERIOD = 1e-3
+REFERENCE_REDUCTIONS_DB = {2: 5.9, 6: 12.3}
+
 
 # divided differences of exp
 
@@ -85,17 +98,19 @@ def static_trap_spectrum(frequency, capture_time, emission_time):
     return 4 * p * (1 - p) * rate / (rate**2 + omega**2)
 
 
-def switched_trap_spectrum(frequency, capture_time, emission_time, on_time, period, rest_speedup=np.inf):
+def switched_trap_spectrum(frequency, capture_time, emission_time, on_time, period, rest_speedup=REST_SPEEDUP,
+                           reset=True):
     """One-sided RTS spectrum of a trap seen only while its device is on.
 
     The device is on for on_time of every period and at rest for the remainder. While
-    on, the trap is a two-state Markov process (capture and emission times). At rest it
-    captures nothing and empties at rest_speedup times its emission rate, so the
-    default empties every trap at once (the ideal reset). The occupancy at the start
-    of each on-time is the periodic steady state. The spectrum is the Fourier transform
-    of the autocovariance of the windowed occupancy, averaged over one period, and
-    includes the correlation carried from one on-time to the next by a trap that the
-    rest did not empty.
+    on, the trap is a two-state Markov process (capture and emission times). With reset,
+    the trap captures nothing at rest and empties at rest_speedup times its emission
+    rate, so an infinite speedup empties every trap at once (the ideal reset). Without
+    reset, the device stays biased at rest and only its output is cut off, so the trap
+    keeps its on-time rates. The occupancy at the start of each on-time is the periodic
+    steady state. The spectrum is the Fourier transform of the autocovariance of the
+    windowed occupancy, averaged over one period, and includes the correlation carried
+    from one on-time to the next by a trap that the rest did not empty.
     """
     f = np.atleast_1d(np.asarray(frequency, dtype=float))[:, None]
     p, rate = occupancy(capture_time, emission_time)
@@ -105,17 +120,24 @@ def switched_trap_spectrum(frequency, capture_time, emission_time, on_time, peri
     on, rest = float(on_time), float(period) - float(on_time)
     if on <= 0 or rest < 0:
         raise ValueError("the on-time must be positive and no longer than the period")
+    if not rest_speedup > 0:
+        raise ValueError("the rest speedup must be positive")
 
     # decay over the on-time and the rest
     on_decay = rate * on
     if rest == 0:
         rest_decay = np.zeros_like(rate)
-    else:
+    elif reset:
         rest_decay = np.minimum(rest * rest_speedup / emission_time, FULL_RESET)
+    else:
+        rest_decay = np.minimum(rate * rest, FULL_RESET)
     beta = np.exp(-rest_decay)
 
     # occupancy at the start of an on-time, periodic steady state
-    start = p * -np.expm1(-on_decay) * beta / -np.expm1(-on_decay - rest_decay)
+    if reset:
+        start = p * -np.expm1(-on_decay) * beta / -np.expm1(-on_decay - rest_decay)
+    else:
+        start = p
     offset = start - p
 
     # variance during the on-time, v(t) = c0 + c1 exp(-rate t) + c2 exp(-2 rate t)
@@ -133,7 +155,6 @@ def switched_trap_spectrum(frequency, capture_time, emission_time, on_time, peri
     carried = beta * turn * leaving * entering / -np.expm1(-on_decay - rest_decay - 1j * omega * period)
     later = 2 / period * carried.real
 
-
     # one side, per Hz
     return 2 * (same + later)
 
@@ -150,13 +171,13 @@ def trap_time_constants(shortest=1e-10, longest=1e3, per_decade=10):
 
 @dataclass
 class TrapSet:
-    """Log-uniform traps with one ratio of capture to emission time."""
+    """Log-uniform traps with one ratio of capture to emission time and one rest speedup."""
 
     shortest: float = 1e-10
     longest: float = 1e3
     per_decade: int = 10
     capture_to_emission: float = 1.0
-    rest_speedup: float = np.inf
+    rest_speedup: float = REST_SPEEDUP
 
     def times(self):
         """Capture and emission times whose rates add up to 1 / tau, and the weights."""
@@ -170,23 +191,23 @@ class TrapSet:
         return p * (1 - p)
 
 
-def flicker_spectrum(frequency, coefficient, on_time, period, traps=None):
+def flicker_spectrum(frequency, coefficient, on_time, period, traps=None, reset=True):
     """Flicker of one device path, switched, in V^2/Hz.
 
     The log-uniform traps superpose to occupancy_variance / f while always on, so a
     density of coefficient / occupancy_variance traps per unit ln(tau) makes the
-    frozen path equal coefficient / f, the measured flicker of the frozen pair.
+    frozen path equal coefficient / f, the measured flicker of the frozen device.
     """
     traps = traps or TrapSet()
     capture, emission, weights = traps.times()
     density = coefficient / traps.occupancy_variance()
-    spectra = switched_trap_spectrum(frequency, capture, emission, on_time, period, traps.rest_speedup)
+    spectra = switched_trap_spectrum(frequency, capture, emission, on_time, period, traps.rest_speedup, reset)
     return (density * spectra @ weights).reshape(np.shape(frequency))
 
 
-def rotating_flicker(frequency, coefficient, paths, period, traps=None):
+def rotating_flicker(frequency, coefficient, paths, period, traps=None, reset=True):
     """Flicker of paths uncorrelated device paths, each on for period / paths, in V^2/Hz."""
-    return paths * flicker_spectrum(frequency, coefficient, period / paths, period, traps)
+    return paths * flicker_spectrum(frequency, coefficient, period / paths, period, traps, reset)
 
 
 # whole IP
@@ -204,17 +225,21 @@ class Part:
 
 @dataclass
 class Parameters:
-    """Noise of the frozen IP at one corner, referred to the buffer input (VREF)."""
+    """Noise of the frozen IP at one corner, referred to the buffer input (VREF).
+
+    The buffer is split by what rotation does to its devices: reset holds those that
+    rest at zero gate-source voltage with their pair, windowed those that stay biased
+    but reach the output only while their pair is on, and static all the others.
+    """
 
     gain: float
     core: Part
-    pair: Part
-    load: Part
-    divider: Part
-    other: Part = field(default_factory=Part)
+    reset: Part = field(default_factory=Part)
+    windowed: Part = field(default_factory=Part)
+    static: Part = field(default_factory=Part)
 
-    def static_parts(self):
-        return [self.load, self.divider, self.other]
+    def buffer_groups(self):
+        return {"reset": self.reset, "windowed": self.windowed, "static": self.static}
 
 
 @dataclass
@@ -237,17 +262,23 @@ class Rotation:
 def buffer_flicker(frequency, parameters, rotation=None):
     """Input-referred flicker of the buffer, frozen on one pair or rotating."""
     f = np.asarray(frequency, dtype=float)
-    static = sum(part.flicker for part in parameters.static_parts()) / f
     if rotation is None:
-        return static + parameters.pair.flicker / f
-    pairs = rotating_flicker(f, parameters.pair.flicker, rotation.paths, rotation.period, rotation.traps)
-    return static + pairs
+        return sum(part.flicker for part in parameters.buffer_groups().values()) / f
+
+    # Put the windowed groups through the trap model
+    reset = rotating_flicker(f, parameters.reset.flicker, rotation.paths, rotation.period, rotation.traps)
+    windowed = rotating_flicker(f, parameters.windowed.flicker, rotation.paths, rotation.period, rotation.traps,
+                                reset=False)
+    return reset + windowed + parameters.static.flicker / f
 
 
 def output_density(frequency, parameters, rotation=None):
-    """Output noise density of the whole IP in V^2/Hz, frozen or rotating."""
+    """Output noise density of the whole IP in V^2/Hz, frozen or rotating.
+
+    White noise does not change with rotation, because one path is always on.
+    """
     f = np.asarray(frequency, dtype=float)
-    white = sum(part.white for part in [parameters.core, parameters.pair, *parameters.static_parts()])
+    white = parameters.core.white + sum(part.white for part in parameters.buffer_groups().values())
     core_flicker = parameters.core.flicker / f
     return parameters.gain**2 * (core_flicker + buffer_flicker(f, parameters, rotation) + white)
 
@@ -264,4 +295,64 @@ def flicker_reduction_db(parameters, rotation, low=10.0, high=40.0, points=61):
     f = np.linspace(low, high, points)
     frozen = band_power(f, buffer_flicker(f, parameters))
     rotating = band_power(f, buffer_flicker(f, parameters, rotation))
+    if not (frozen > 0 and rotating > 0):
+        raise ValueError("the buffer has no flicker to compare")
     return 10 * np.log10(frozen / rotating)
+
+
+def flicker_shares(parameters, low=10.0, high=40.0, points=61):
+    """Share of each group in the frozen buffer's input-referred flicker power over a band."""
+    f = np.linspace(low, high, points)
+    powers = {name: band_power(f, np.full_like(f, part.flicker) / f)
+              for name, part in parameters.buffer_groups().items()}
+    total = sum(powers.values())
+    if not total > 0:
+        raise ValueError("the buffer has no flicker to share")
+    return {name: power / total for name, power in powers.items()}
+
+
+# rest speedup from the reference's measurements
+
+def reference_reduction_db(stages, rest_speedup):
+    """Reduction that the model predicts for the multistage source follower of Section IV."""
+    parameters = Parameters(gain=1.0, core=Part(), reset=Part(flicker=1.0))
+    rotation = Rotation(paths=stages, clock=stages / REFERENCE_PERIOD, traps=TrapSet(rest_speedup=rest_speedup))
+    return flicker_reduction_db(parameters, rotation)
+
+
+def fit_rest_speedup(measured=None, low=0.1, high=1000.0, grid=41, steps=30):
+    """Rest speedup that fits the reference's measured reductions, and its residuals in dB.
+
+    Least squares in dB over the measured points. A log grid from low to high picks the
+    best cell, and a golden-section search of a fixed number of steps refines it.
+    """
+    measured = measured or REFERENCE_REDUCTIONS_DB
+
+    def cost(log_speedup):
+        return sum((reference_reduction_db(stages, 10**log_speedup) - value)**2 for stages, value in measured.items())
+
+    # Pick the best cell of a coarse grid
+    points = np.linspace(np.log10(low), np.log10(high), grid)
+    costs = [cost(point) for point in points]
+    best = int(np.argmin(costs))
+    if best in (0, grid - 1):
+        raise ValueError(f"the best rest speedup lies at the edge of {low:g} to {high:g}")
+    left, right = points[best - 1], points[best + 1]
+
+    # Refine it by golden section
+    ratio = (np.sqrt(5) - 1) / 2
+    inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
+    cost_left, cost_right = cost(inner_left), cost(inner_right)
+    for _ in range(steps):
+        if cost_left < cost_right:
+            right, inner_right, cost_right = inner_right, inner_left, cost_left
+            inner_left = right - ratio * (right - left)
+            cost_left = cost(inner_left)
+        else:
+            left, inner_left, cost_left = inner_left, inner_right, cost_right
+            inner_right = left + ratio * (right - left)
+            cost_right = cost(inner_right)
+
+    speedup = float(10 ** ((left + right) / 2))
+    residuals = {stages: reference_reduction_db(stages, speedup) - value for stages, value in measured.items()}
+    return speedup, residuals

@@ -199,6 +199,14 @@ def flatten(netlist, top):
     return leaves
 
 
+def ports(netlist, top):
+    """Port names of a subcircuit, in lower case."""
+    subcircuits = _subcircuits(pathlib.Path(netlist))
+    if top not in subcircuits:
+        raise TableError(f"{netlist}: no subcircuit {top}")
+    return list(subcircuits[top][1])
+
+
 def _subcircuits(path):
     if not path.exists():
         raise TableError(f"{path}: missing netlist")

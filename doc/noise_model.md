@@ -1,26 +1,49 @@
 # Noise model
 
-The noise model predicts the output noise density of rota with the counter frozen and with the four input pairs rotating. It follows the cyclostationary trap model of K. Jainwal, M. Sarkar and K. Shah, "Analysis and Validation of Low-Frequency Noise Reduction in MOSFET Circuits Using Variable Duty Cycle Switched Biasing" (IEEE Journal of the Electron Devices Society, 2018), Section II and the Appendix. Its code is model/noise.py, and the bench that feeds it from ngspice is model/bench.py.
+The noise model predicts the output noise density of rota with the counter frozen and with the four input pairs rotating. It follows the cyclostationary trap model of K. Jainwal, M. Sarkar and K. Shah, "Analysis and Validation of Low-Frequency Noise Reduction in MOSFET Circuits Using Variable Duty Cycle Switched Biasing" (IEEE Journal of the Electron Devices Society, 2018), Section II and the Appendix, and it takes how fast a trap empties at rest from the measurements of its Section IV. Its code is model/noise.py, and the bench that feeds it from ngspice is model/bench.py.
 
 ## The model
 
-Each trap has a capture time and an emission time. While its device is on, the trap is a two-state process whose occupancy relaxes at the sum of its capture and emission rates. At rest, with zero gate-source voltage, it captures nothing and empties at `rest_speedup` times its emission rate (Eq. 6). The default is an infinite speedup, so every trap is empty when its device turns on again, which is the ideal reset of Section II. The occupancy at the start of each on-time is solved for the periodic steady state (Eq. 10 to 15).
+Each trap has a capture time and an emission time. While its device is on, the trap is a two-state process whose occupancy relaxes at the sum of its capture and emission rates. At rest, with zero gate-source voltage, it captures nothing and empties at `rest_speedup` times its emission rate (Eq. 6 of the reference, where the factor is called m). One speedup holds for every trap. Its default is the value fitted to the reference's measurements (below), and an infinite speedup empties every trap at once, which is the ideal reset of Section II. The occupancy at the start of each on-time is solved for the periodic steady state.
 
-The spectrum of one trap is the Fourier transform of the autocovariance of its occupancy, seen only during the on-time T_on of every period T and averaged over the period (Eq. 18 to 21). The model evaluates it in closed form through divided differences of the exponential. It also keeps the correlation that a trap carries from one on-time to the next when the rest does not empty it, which is the reappearance of slow traps that Eq. 7 adds as a separate term. With T_on equal to T the switched spectrum is therefore exactly the stationary Lorentzian, and a trap that is slow against the rest time keeps its low-frequency noise.
+The spectrum of one trap is the Fourier transform of the autocovariance of its occupancy, seen only during the on-time T_on of every period T and averaged over the period. It includes the correlation that a trap carries from one on-time to the next when the rest does not empty it. With T_on equal to T the switched spectrum is exactly the stationary Lorentzian.
 
-Traps are spread evenly in log of their time constant from 0.1 ns to 1000 s, ten a decade, with equal capture and emission times (Eq. 3). While always on they add up to a 1/f spectrum. Their density is set so that this frozen spectrum equals the measured flicker of the frozen pair. A rotation sums n uncorrelated paths, each on for T_on = T/n (Eq. 5). `Rotation(paths, clock)` sets n and the clock, and `switched_trap_spectrum` and `flicker_spectrum` take the on-time and the period directly, so you can run other rotations than four pairs at 1 MHz.
+Traps are spread evenly in log of their time constant from 0.1 ns to 1000 s, ten a decade, with equal capture and emission times (Eq. 3). While always on they add up to a 1/f spectrum. Their density is set so that this frozen spectrum equals the measured flicker of the frozen part. A rotation sums n uncorrelated paths, each on for T_on = T/n (Eq. 5). `Rotation(paths, clock)` sets n and the clock, and `switched_trap_spectrum` and `flicker_spectrum` take the on-time and the period directly, so you can run other rotations than four pairs at 1 MHz.
 
-The output density of the whole IP is the buffer's gain squared times the sum of these parts, all referred to the buffer input (VREF):
+## Rotation groups
 
-| Part | Flicker | White | Rotates |
+Rotation does one of three things to a device of the buffer, and the model treats each group in its own way.
+
+| Group | Devices | What rotation does | Flicker in the model |
 | --- | --- | --- | --- |
-| Core (start-up, core and core amplifier) at VREF | yes | yes | no |
-| Input pair of the buffer (the pair that is on) | yes | yes | yes |
-| Mirror load of the buffer | yes | yes | no |
-| Divider (rppd, gain 2) | yes | yes | no |
-| Other devices of the buffer (tails, switches, second stage) | yes | yes | no |
+| Windowed and reset | Input devices (xma, xmb), drain switches (xmloada, xmloadb, xmdumpa, xmdumpb on gl and gd), gate switches (xmina, xminb, xmresta, xmrestb), source rest switch (xmrestcs) and dummies on the common source | Each device is on for T_on of every T and rests at zero gate-source voltage with its pair, so its traps empty at rest | Trap model with the rest speedup, n paths |
+| Windowed only | Tail sources (xmtail1 to xmtail3), steering switch (xmsteer) and tail dump (xmdump) | The tail is always biased and its current is dumped while its pair rests, so it reaches the output only during T_on and its traps keep their on-time rates | Trap model with no reset, n paths. At low frequency this is 10 log n below the frozen level. |
+| Static | Mirror load, second stage and its load, Miller zero resistor, bias, drivers, divider, and the tie cells of the bench | Nothing | Unchanged |
 
-Only the input pairs take turns, so only their flicker goes through the trap model. Their white noise stays as it is, because one pair is always on.
+White noise does not change in any group, because one path is always on. The buffer's input-referred flicker while rotating is the sum of the three groups, and the output adds the core's part at VREF, all times the buffer's gain squared.
+
+The bench finds the groups from nets that survive extraction, so it works on the extracted netlist as on the schematic. A pair is found by the gate nets of its input devices (xpair0_gatea, xpair0_gateb and so on). Its common source is the one channel net that both sides share, and its drains are the other channel nets of the input devices. A transistor that joins the common source to a net inside the cell (not a port) steers the tail, and every element whose channel touches that tail net is windowed only. The input devices and every element whose channel touches their gates, drains or common source are windowed and reset. Everything else is static. Extracted fingers may swap drain and source, so only the pair of channel nets counts, never their order. The bench fails when no pair is found, when a pair has input devices on one side only, when its two sides do not share exactly one net, or when no tail is steered into the common source.
+
+## Rest speedup
+
+How fast a trap empties at rest is not known for SG13G2. The model therefore takes one speedup for every trap and fits it to the two multistage reductions that Section IV of the reference measured at f_s = 1 kHz, 5.9 dB for 2 stages and 12.3 dB for 6 stages. The fit runs the model in the reference's own configuration, with n paths, T = 1 ms, T_on = T/n and the flicker power over 10 to 40 Hz against one device always on. It minimizes the sum of the squared errors in dB over a log grid of 41 points from 0.1 to 1000 and refines the best cell by 30 steps of a golden-section search. `fit_rest_speedup()` runs the fit, and the test suite reruns it and checks it against the constant `REST_SPEEDUP = 2.62` in model/noise.py.
+
+| Stages (n) | Measured (Section IV) | Fitted rest, speedup 2.62 | Residual | Ideal reset | Windowing alone |
+| --- | --- | --- | --- | --- | --- |
+| 2 | 5.9 dB | 4.56 dB | -1.34 dB | 15.23 dB | 2.93 dB |
+| 6 | 12.3 dB | 13.08 dB | +0.78 dB | 20.00 dB | 7.52 dB |
+
+One speedup cannot meet both points, because the measured reduction grows faster with n than the model's does. The residuals are therefore about 1 dB each way, and they are the accuracy that you can expect of the fitted figure. The fit barely depends on the span of the traps. Ending the span at 100 s or at 10,000 s instead of 1000 s moves the best speedup by less than one step of a grid of 40 points a decade.
+
+The bench judges the stretch row on the fitted rest and prints the ideal reset beside it as a bound. With four pairs at 1 MHz, the fitted rest takes 10.4 dB off a group that is windowed and reset alone, and the ideal reset takes 42.2 dB off it. With the windowed share near zero, a reduction of 6 dB for the whole buffer therefore needs a static share of at most 17.6% of the buffer's flicker power with the fitted rest, or 25.1% with the ideal reset.
+
+## Departures from the reference's equations
+
+The model departs from the printed equations of the reference in these places. Each was checked against the text of the reference and the code.
+
+- Eq. 15 is halved. With the occupancy of Eq. 10, P_on(t) = 0.5 + a exp(-2 lambda_on t), the printed a = -(1 - beta)/(1 - alpha beta) gives P_on(0) = -0.5 after an ideal reset (beta = 0). The model starts each on-time at the periodic steady state, whose offset is -p (1 - beta)/(1 - alpha beta) with p = 0.5 for equal capture and emission times. That is half of the printed a, and b of the rest scales the same way.
+- Eq. 1 is replaced by the transform of Eq. 19 and 20. Eq. 1 as printed turns negative for traps slower than the on-time (for lambda_on = 100 per second, T = 1 ms and n = 4 it gives -3.9e-2 at 10 Hz), while the transform of Eq. 20 stays positive (5.0e-7). The model evaluates the Fourier transform of the time-averaged autocovariance (Eq. 18 to 21) in closed form instead. Eq. 19 is the covariance of a two-state process, p(t1)(1 - p(t1)) exp(-2 lambda_on |tau|), and the model uses that form for any ratio of capture to emission time. With the ideal reset, the model's spectrum equals twice the numerical transform of Eq. 20 with the halved a, to four digits, for lambda_on from 10 to 1e5 per second at 10 Hz and 1 kHz. The factor of 2 makes the spectrum one-sided, where Eq. 1 is two-sided.
+- The correlation is carried across periods. Eq. 20 keeps only pairs of times inside one on-time (|tau| up to T/n), which holds only when the rest empties every trap. The model adds the correlation that a trap carries through the rest into every later on-time, as a geometric series over the periods in between. This takes the place of the separate stationary term of Eq. 7 and its fitting factor gamma, and it is what gives a finite rest speedup its effect.
 
 ## The bench
 
@@ -31,56 +54,70 @@ The bench `model` in signoff/rota.toml runs `python3 model/bench.py --paths 4 --
 It writes two decks into the run folder and runs ngspice on each, one after the other:
 
 1. ip.sp is the whole IP frozen on pair 0 into 5 pF, built as the noise bench builds it. It checks the operating point, runs .noise at VOUT for the figure to compare with, and then .noise at VREF with every noise source of every device, which gives the core's flicker and white parts in place.
-2. buffer.sp is the drawn buffer alone, frozen on pair 0 into 5 pF, with VREF, VREST and the bias current that ip.sp found at the same corner. Its .noise at OUT, with every source, is split by device into the parts above. The input pair is found by its gate nets (xpair0_gatea, xpair0_gateb) and the mirror load by its gate on da, names that survive extraction.
+2. buffer.sp is the drawn buffer alone, frozen on pair 0 into 5 pF, with VREF, VREST and the bias current that ip.sp found at the same corner. Its .noise at OUT, with every source, is split by device into the rotation groups above, and also by role (input pair, mirror load, divider, other) for the log and the shares.
 
-Each part's flicker coefficient and white level are fitted from 10 Hz to 1 kHz. The bench fails with a message when ngspice reports an error, an operating point is out of range, a noise table is missing or garbled, or the noise sources do not add up to the output density.
+Each part's flicker coefficient and white level are fitted from 10 Hz to 1 kHz. The bench fails with a message when ngspice reports an error, an operating point is out of range, a noise table is missing or garbled, the noise sources do not add up to the output density, or the groups cannot be found.
 
 The bench prints these figures. Every figure except ngspice_frozen_1k_nv comes from the model.
 
 | Figure | Meaning |
 | --- | --- |
 | density_error_db | Magnitude of the frozen model's output density at 1 kHz over ngspice's, in dB (row model_agreement, at most 2 dB) |
-| flicker_reduction_db | Input-referred flicker of the buffer from 10 to 40 Hz, frozen over rotating, in dB (stretch row flicker_reduction, at least 6 dB) |
+| flicker_reduction_db | Input-referred flicker of the buffer from 10 to 40 Hz, frozen over rotating, with the fitted rest, in dB (stretch row flicker_reduction, at least 6 dB) |
+| flicker_reduction_ideal_db | The same with the ideal reset, a bound |
+| static_flicker_share_pct, reset_flicker_share_pct, windowed_flicker_share_pct | Share of each group in the frozen buffer's input-referred flicker power from 10 to 40 Hz |
+| pair_flicker_share_pct | Share of the input devices alone in the same power |
+| rest_speedup | Rest speedup of the rotation |
 | model_over_ngspice_db | The same ratio as density_error_db with its sign |
 | model_frozen_1k_nv, ngspice_frozen_1k_nv | Output density at 1 kHz, frozen |
-| model_rotating_1k_nv | Output density at 1 kHz, rotating |
+| model_rotating_1k_nv | Output density at 1 kHz, rotating, fitted rest |
 | core_1k_nv, divider_1k_nv | Their parts of the output density at 1 kHz |
 | buffer_white_input_nv | White noise of the buffer at its input |
-| pair_flicker_share_pct | Share of the input pair in the buffer's flicker power |
+
+The bench also writes model_density.txt (frequency, then the frozen and the rotating output density with the fitted rest) for the datasheet's plot.
+
+## What the agreement row can see
+
+model_agreement compares the frozen model with ngspice's .noise of the whole IP at 1 kHz. It checks the split of the frozen IP into blocks (the core in place at VREF, the buffer alone at the same bias) and the fit of each part, and it would show a path from a block to the output that the blocks alone do not carry. It cannot see rotation, the reset or its speedup, or the hand-over, because the frozen density does not depend on them and ngspice has no periodic noise analysis. It cannot see a wrong grouping either, because the groups add up to the same frozen density whichever way the devices are grouped. The tests of the grouping and of each group's known answer stand in for those.
 
 ## Results
 
-Bench model, nominal devices, buffer extracted, start-up, core and core amplifier from their schematics. The figures come from the CI run of commit a6d269a. The CPU time is the user time of `signoff sim` in an earlier run of the bench alone, before the drain switches of the buffer changed.
+Bench model, run alone with `signoff sim` at tt, slow_cold and fast_hot on nominal devices. The buffer was extracted from its layout, and the start-up, the core and the core amplifier came from their schematics. The buffer's schematic was that of commit 57262cd, with the mirror load of 12 um by 1 um a side and the drain switches of 2.5 um by 0.75 um. The CPU time is the user time of `signoff sim` at one corner.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- |
 | density_error_db (model against ngspice) | 0.005 | 0.002 | 0.006 | 2 dB, met |
-| flicker_reduction_db (model) | 1.98 | 2.14 | 1.61 | 6 dB, stretch, missed |
-| model_frozen_1k_nv (model) | 511.3 | 453.0 | 578.9 | |
-| ngspice_frozen_1k_nv (ngspice, whole IP) | 511.6 | 453.1 | 579.3 | |
-| model_rotating_1k_nv (model) | 435.3 | 383.9 | 503.9 | |
-| core_1k_nv (model) | 244.8 | 228.6 | 257.7 | |
-| divider_1k_nv (model) | 44.0 | 42.5 | 44.6 | |
+| flicker_reduction_db (model, fitted rest) | 1.772 | 1.898 | 1.629 | 6 dB, stretch, missed |
+| flicker_reduction_ideal_db (model, bound) | 1.997 | 2.143 | 1.832 | |
+| static_flicker_share_pct (model) | 63.1 | 61.0 | 65.6 | |
+| reset_flicker_share_pct (model) | 36.8 | 38.9 | 34.4 | |
+| windowed_flicker_share_pct (model) | 0.0 | 0.0 | 0.1 | |
 | pair_flicker_share_pct (model) | 36.6 | 38.9 | 30.9 | |
-| CPU per run | 8 s | 13 s | 45 s | 120 s |
+| model_frozen_1k_nv (model) | 511.33 | 453.00 | 578.85 | |
+| ngspice_frozen_1k_nv (ngspice, whole IP) | 511.59 | 453.13 | 579.26 | |
+| model_rotating_1k_nv (model, fitted rest) | 442.16 | 390.45 | 502.90 | |
+| core_1k_nv (model) | 244.76 | 228.55 | 257.72 | |
+| divider_1k_nv (model) | 44.01 | 42.53 | 44.56 | |
+| buffer_white_input_nv (model) | 32.92 | 30.30 | 36.94 | |
+| CPU per run | 7 s | 8 s | 27 s | 120 s |
 
-The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz):
+The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz), from the same runs:
 
 | Part | tt flicker | tt white | slow_cold flicker | slow_cold white | fast_hot flicker | fast_hot white |
 | --- | --- | --- | --- | --- | --- | --- |
 | Core | 3037 | 76.5 | 2883 | 69.4 | 3161 | 81.6 |
-| Input pair | 4261 | 21.9 | 3819 | 18.3 | 4517 | 25.1 |
-| Mirror load | 5576 | 16.0 | 4760 | 13.4 | 6555 | 19.5 |
-| Divider | 495 | 15.6 | 499 | 14.3 | 487 | 16.1 |
-| Other | 393 | 10.3 | 203 | 14.1 | 1533 | 9.6 |
+| Windowed and reset | 4277 | 24.2 | 3823 | 23.1 | 4760 | 26.9 |
+| of which the input devices | 4261 | 21.9 | 3819 | 18.3 | 4517 | 25.1 |
+| Windowed only | 115 | 0.3 | 76 | 0.2 | 227 | 0.6 |
+| Static | 5598 | 22.4 | 4786 | 19.6 | 6576 | 25.3 |
+| of which the mirror load | 5576 | 16.0 | 4760 | 13.4 | 6555 | 19.5 |
+| of which the divider | 495 | 15.6 | 499 | 14.3 | 487 | 16.1 |
 
-The buffer's gain was 1.993, 1.995 and 1.998. The frozen model agrees with ngspice to 0.01 dB because every part comes from .noise at the same operating point. The comparison therefore checks the split of the IP into blocks and the fit of each part, and it would show a path from a block to the output that the blocks alone do not carry.
-
-With the pairs rotating, their own flicker falls by about 46 dB at 10 Hz and 40 dB at 40 Hz, so the buffer's flicker in that band is set by the mirror load and the divider, which do not rotate. The reduction is therefore close to 10 log(1/(1 - share)) of the pair's share, 1.6 to 2.1 dB, against the stretch goal of 6 dB. At fast_hot the other parts of the buffer carry four times the flicker that they carried with the drain switches of 4 um by 0.25 um (1533 against 383 nV/rtHz at 1 Hz), which lowers the pair's share to 31%. The likely source is the drain switches, which cascode the pair and see it at less drain-source voltage at fast_hot. The design note Model: flicker reduction held by the mirror load gives the cause and what would reach 6 dB.
+The buffer's gain was 1.993, 1.995 and 1.998. The mirror load makes nearly all of the static group's flicker, so the reduction stays near 10 log(1/static share) even with the ideal reset. At fast_hot the load-side drain switches (gate gl0) carry 1501 nV/rtHz at 1 Hz against 364 at tt, found by splitting buffer.raw of the same runs by gate net. They rest with their pair, so they are in the windowed and reset group. Counted as static, with only the input devices rotating, the same parameters would give an ideal bound of about 1.6 dB at fast_hot instead of 1.83 dB. The tails are windowed only and make about 0.1% of the flicker power or less.
 
 ## Limits of the model
 
 - ngspice has no periodic noise analysis and its devices are silent in transient. The rotating figures are therefore estimates built from .noise of the frozen circuit and say so.
-- The ideal reset is an assumption. Section IV of the reference measured much smaller reductions than its ideal model predicts, and Section V puts part of the gap down to slow traps that keep their state at rest. Set `TrapSet(rest_speedup=...)` to study that case. At tt a speedup of 10 lowers flicker_reduction_db from 2.05 to 1.97 dB, because the static parts already dominate.
+- The rest speedup comes from nMOS devices of 1 um by 1 um in a 180 nm process, switched at 1 kHz with on-times of 0.17 to 0.5 ms. rota's PMOS pairs rest for 3 us after an on-time of 1 us, so the fitted speedup is carried over to another device, process and time scale with no measurement behind it. The ideal reset bounds the figure from above.
 - Each part is flicker over f plus a flat white level, fitted below 1 kHz. The C_REF pole near 100 kHz and the buffer's loop are left out, so use the model below about 10 kHz.
 - The hand-over itself (crossfade, charge injection) adds no noise in the model.
