@@ -19,8 +19,10 @@ $(LOGIC_BUILD)/rota_ring_cosim.vvp: rtl/rota_ring_cosim.sv rtl/rota_ring.sv | $(
 $(LOGIC_BUILD)/rota_ring_tb.vvp: tb/rota_ring_tb.sv rtl/rota_ring.sv | $(LOGIC_BUILD)
 	$(IVERILOG) -s rota_ring_tb -o $@ $^
 
+# The bench ends in $fatal on a failure, and a run that prints no clean count fails too.
 logic-test: $(LOGIC_BUILD)/rota_ring_tb.vvp
-	vvp -n $<
+	@output=$$(vvp -n $<); status=$$?; echo "$$output"; \
+	  [ $$status -eq 0 ] && echo "$$output" | grep -qx 'failures = 0'
 
 $(LOGIC_BUILD):
 	mkdir -p $@

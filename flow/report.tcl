@@ -7,27 +7,29 @@ load_design 5_route.odb 5_route.sdc
 read_sdc $::env(ROTA_SDC)
 set_propagated_clock [all_clocks]
 
-# Extract the routed wires
+# Extract the routed wires once
+# The kit's reference rule set (IHP_rcx_patterns.rules, the platform's RCX_RULES) is nominal
+# and has no corners, so both library corners read the same extraction, unscaled.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
-
-# Scale the extraction for each corner
-# adjust_rc scales from the extracted values each time, not from the last adjustment.
-set rc_factors {slow 1.11 fast 0.89}
+set spef $::env(RESULTS_DIR)/5_route.spef
+write_spef $spef
 foreach corner $::env(CORNERS) {
-  set factor [dict get $rc_factors $corner]
-  adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
-  set spef $::env(RESULTS_DIR)/5_route_$corner.spef
-  write_spef $spef
   read_spef -corner $corner $spef
 }
 
-# Report each corner
+# Report each corner and its worst hold path
 foreach corner $::env(CORNERS) {
   set scene [sta::find_scene $corner]
   set setup [sta::format_time [sta::worst_slack_scene $scene max] 4]
   set hold [sta::format_time [sta::worst_slack_scene $scene min] 4]
   puts "corner $corner setup_slack_ns $setup hold_slack_ns $hold"
+  set worst [lindex [find_timing_paths -path_delay min -scenes $corner -sort_by_slack] 0]
+  if {$worst ne ""} {
+    set from [get_full_name [get_property $worst startpoint]]
+    set to [get_full_name [get_property $worst endpoint]]
+    puts "corner $corner hold_path $from $to"
+  }
   report_checks -path_delay max -scenes $corner -format full_clock_expanded -digits 3
   report_checks -path_delay min -scenes $corner -format full_clock_expanded -digits 3
 }

@@ -33,6 +33,10 @@ set_false_path -hold -from [get_ports rst_n]
 
 # Settle EN well ahead of the next edge
 # The buffer's crossfade starts on an EN edge and lasts about 50 ns, so EN must be settled
-# 100 ns before the next rising edge. The analog block has no hold requirement.
+# 100 ns before the next rising edge.
 set_output_delay -clock clk_rot -max 100.0 [all_outputs]
-set_output_delay -clock clk_rot -min 0.0 [all_outputs]
+
+# Leave EN out of the hold check
+# The buffer takes EN with no clock of its own, so an EN edge that follows CLK_ROT early
+# can't be missed. Hold is checked on the flops alone, the test pins' path to the count included.
+set_false_path -hold -to [all_outputs]

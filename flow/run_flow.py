@@ -76,6 +76,23 @@ def worst_slacks(slacks):
     return setup, hold
 
 
+def read_hold_paths(report_log):
+    paths = {}
+    pattern = re.compile(r"^corner (\S+) hold_path (\S+) (\S+)\s*$")
+    for line in report_log.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            paths[match.group(1)] = (match.group(2), match.group(3))
+    missing = [corner for corner in CORNERS if corner not in paths]
+    if missing:
+        raise FlowError(f"no hold path reported for corner {', '.join(missing)}")
+    return paths
+
+
+def worst_hold_corner(slacks):
+    return min(CORNERS, key=lambda corner: slacks[corner][1])
+
+
 def read_antenna_nets(report_log):
     found = re.findall(r"^antenna_nets (\d+)\s*$", report_log.read_text(), re.MULTILINE)
     if len(found) != 1:
@@ -119,6 +136,7 @@ def main():
         make(work, "run", work / "report.log", [f"RUN_SCRIPT={FLOW_DIR / 'report.tcl'}"])
 
         slacks = read_corner_slacks(work / "report.log")
+        hold_paths = read_hold_paths(work / "report.log")
         antenna_nets = read_antenna_nets(work / "report.log")
         drc = read_route_violations(work)
     except FlowError as error:
@@ -128,6 +146,9 @@ def main():
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"flow: corner {corner}, setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+    corner = worst_hold_corner(slacks)
+    origin, target = hold_paths[corner]
+    print(f"flow: worst hold path at corner {corner}, from {origin} to {target}")
     print(f"flow: {drc} routing violations, {antenna_nets} antenna nets")
     children = os.times()
     cpu = children.children_user + children.children_system

@@ -23,6 +23,41 @@ module rota_ring_tb;
       .en    (en)
   );
 
+  // Copies of the counter for the reset test from power-up
+  // Nothing in this bench presets their flops, so each starts unknown as after power-up.
+  // FROZEN has TEST_FREEZE high and pair 3 selected from the start.
+  localparam int COPIES = 3;
+  localparam int QUIET = 0, RUNNING = 1, FROZEN = 2;
+
+  logic [COPIES-1:0]      cold_clk = '0;
+  logic [COPIES-1:0]      cold_rst_n = '1;
+  logic [COPIES-1:0]      cold_freeze = 3'b100;
+  logic [COPIES-1:0][1:0] cold_sel = {2'd3, 2'd1, 2'd2};
+  logic [COPIES-1:0][3:0] cold_en;
+  bit   [COPIES-1:0]      cold_armed = '0;
+
+  for (genvar copy = 0; copy < COPIES; copy++) begin : cold
+    rota_ring ring (
+        .clk   (cold_clk[copy]),
+        .rst_n (cold_rst_n[copy]),
+        .freeze(cold_freeze[copy]),
+        .sel   (cold_sel[copy]),
+        .en    (cold_en[copy])
+    );
+
+    // Fail on any X or Z once the reset has been asserted
+    // Test each vector apart, because Icarus 13 reports a concatenation that holds a packed
+    // array element as unknown.
+    always @(cold_en[copy] or ring.count or ring.reset_sync or cold_armed[copy]) begin
+      if (cold_armed[copy]
+          && ($isunknown(cold_en[copy]) || $isunknown(ring.count) || $isunknown(ring.reset_sync))) begin
+        failures++;
+        $display("FAIL power-up copy %0d: en %b, count %b, synchronizer %b at %0d ns",
+                 copy, cold_en[copy], ring.count, ring.reset_sync, $time);
+      end
+    end
+  end
+
   // Reference model in pair numbers
   // The count stays on pair 0 while either synchronizer flop still holds the reset,
   // because a 0 in the first flop reaches the count's reset at the same edge.
@@ -131,13 +166,78 @@ module rota_ring_tb;
     #10 rst_n = 1'b1;
   endtask
 
+  // Expect one pair on a power-up copy
+  task automatic cold_expect(int copy, string label, int pair);
+    checks++;
+    if (cold_en[copy] !== (4'b0001 << pair)) begin
+      failures++;
+      $display("FAIL power-up copy %0d, %s: en %b, expected pair %0d at %0d ns", copy, label, cold_en[copy],
+               pair, $time);
+    end
+  endtask
+
+  // Release a copy's reset between edges and follow it through the synchronizer and one rotation
+  // The clock must be low, with a rising edge due now.
+  task automatic cold_release(int copy, string label);
+    #(HALF_PERIOD / 2) cold_rst_n[copy] = 1'b1;
+    #(HALF_PERIOD / 2) cold_expect(copy, {label, ", released"}, 0);
+    for (int step = 1; step <= 6; step++) begin
+      cold_clk[copy] = 1'b1;
+      #1.0 cold_expect(copy, {label, step < 3 ? ", inside the synchronizer" : ", rotating"},
+                       step < 3 ? 0 : (step - 2) % 4);
+      #(HALF_PERIOD - 1.0) cold_clk[copy] = 1'b0;
+      #HALF_PERIOD;
+    end
+  endtask
+
   int edges;
   int pair;
   int stopped_pair;
   real offset;
   real offsets[5] = '{-20.0, -0.5, 0.0, 0.5, 20.0};
 
+  // Bound the run
   initial begin
+    #1_000_000 $fatal(1, "logic bench did not finish within 1 ms");
+  end
+
+  initial begin
+    // Assert the reset from power-up with the clock stopped
+    $display("test reset from the unknown power-up state, clock stopped");
+    #100 cold_rst_n[QUIET] = 1'b0;
+    #1 cold_armed[QUIET] = 1'b1;
+    cold_expect(QUIET, "reset asserted, clock stopped", 0);
+    #2000 cold_expect(QUIET, "reset held, clock stopped", 0);
+    cold_release(QUIET, "clock stopped");
+
+    // Assert the reset from power-up between edges of a running clock
+    $display("test reset from the unknown power-up state, clock running");
+    repeat (5) begin
+      #HALF_PERIOD cold_clk[RUNNING] = 1'b1;
+      #HALF_PERIOD cold_clk[RUNNING] = 1'b0;
+    end
+    #200 cold_rst_n[RUNNING] = 1'b0;
+    #1 cold_armed[RUNNING] = 1'b1;
+    cold_expect(RUNNING, "reset asserted between edges", 0);
+    #(HALF_PERIOD - 201.0);
+    repeat (3) begin
+      cold_clk[RUNNING] = 1'b1;
+      #1.0 cold_expect(RUNNING, "reset held, clock running", 0);
+      #(HALF_PERIOD - 1.0) cold_clk[RUNNING] = 1'b0;
+      #HALF_PERIOD;
+    end
+    cold_release(RUNNING, "clock running");
+
+    // Power up frozen on pair 3, then reset and leave the freeze with the clock stopped
+    $display("test reset from the unknown power-up state, frozen");
+    cold_expect(FROZEN, "frozen from power-up", 3);
+    #100 cold_rst_n[FROZEN] = 1'b0;
+    #1 cold_armed[FROZEN] = 1'b1;
+    cold_expect(FROZEN, "reset asserted while frozen", 3);
+    #2000 cold_freeze[FROZEN] = 1'b0;
+    #1 cold_expect(FROZEN, "freeze released under reset", 0);
+    #2000 cold_release(FROZEN, "after freeze");
+
     // Power up in every state of the flops, with no reset and no clock
     $display("test power-up in each flop state without reset");
     for (int state = 0; state < 16; state++) begin
@@ -367,6 +467,9 @@ module rota_ring_tb;
 
     $display("%0d checks run", checks);
     $display("failures = %0d", failures);
+
+    // End with an error status on any failure, because vvp exits 0 after $finish
+    if (failures != 0) $fatal(1, "logic bench failed");
     $finish;
   end
 

@@ -116,3 +116,43 @@ def test_missing_route_metric_fails(tmp_path):
     (tmp_path / "logs" / run_flow.SUBDIR / "5_2_route.json").write_text("{}")
     with pytest.raises(run_flow.FlowError):
         run_flow.read_route_violations(tmp_path)
+
+
+# worst hold path
+def test_hold_paths_read_per_corner(tmp_path):
+    report = write_report(tmp_path, [
+        "corner slow setup_slack_ns 19.6269 hold_slack_ns 0.7506",
+        "corner slow hold_path freeze count[0]$_DFF_PN0_/D",
+        "corner fast setup_slack_ns 19.8479 hold_slack_ns 0.2576",
+        "corner fast hold_path sel[1] count[1]$_DFF_PN0_/D",
+    ])
+    assert run_flow.read_hold_paths(report) == {
+        "slow": ("freeze", "count[0]$_DFF_PN0_/D"),
+        "fast": ("sel[1]", "count[1]$_DFF_PN0_/D"),
+    }
+
+
+@pytest.mark.parametrize("slow, fast, expected", [
+    ((0.5, 0.4), (2.0, 0.2), "fast"),
+    ((2.0, 0.2), (0.5, 0.4), "slow"),
+])
+def test_worst_hold_corner(slow, fast, expected):
+    assert run_flow.worst_hold_corner({"slow": slow, "fast": fast}) == expected
+
+
+def test_missing_hold_path_fails(tmp_path):
+    report = write_report(tmp_path, [
+        "corner slow hold_path freeze count[0]$_DFF_PN0_/D",
+        "corner fast setup_slack_ns 19.8479 hold_slack_ns 0.2576",
+    ])
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_hold_paths(report)
+
+
+def test_garbled_hold_path_fails(tmp_path):
+    report = write_report(tmp_path, [
+        "corner slow hold_path freeze count[0]$_DFF_PN0_/D",
+        "corner fast hold_path freeze",
+    ])
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_hold_paths(report)

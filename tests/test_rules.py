@@ -1,5 +1,6 @@
 """Tests of the own layout rule script"""
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 
 ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
-METAL1, METAL2, METAL3, METAL5, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (67, 0), (134, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0)
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -82,6 +83,84 @@ def test_narrow_space_fails(tmp_path, rule, gap):
     result = run_rules(write_case(tmp_path / f"{rule}.gds", gaps={rule: gap}))
     assert result.returncode == 1
     assert f"{rule} violation: space {gap:.3f}" in result.stdout
+
+
+# Thresholds as the kit's DRC deck sets them
+# They are written out here, not read from the script, so that a changed value in the script fails.
+LATCHUP_LIMIT = 20.0
+THRESHOLDS = [
+    # rule, layer, width above, run above, least space
+    ("M1.e", METAL1, 0.3, 1.0, 0.22),
+    ("M1.f", METAL1, 10.0, 10.0, 0.6),
+    ("M2.e", METAL2, 0.39, 1.0, 0.24),
+    ("M3.e", METAL3, 0.39, 1.0, 0.24),
+    ("M4.e", METAL4, 0.39, 1.0, 0.24),
+    ("M5.e", METAL5, 0.39, 1.0, 0.24),
+    ("M2.f", METAL2, 10.0, 10.0, 0.6),
+    ("M3.f", METAL3, 10.0, 10.0, 0.6),
+    ("M4.f", METAL4, 10.0, 10.0, 0.6),
+    ("M5.f", METAL5, 10.0, 10.0, 0.6),
+    ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
+]
+STEP = 0.01
+
+# Each case moves width, run and space by one step to either side of its threshold
+SIDES = [
+    # case, width, run, space, flagged
+    ("all inside", 1, 1, -1, True),
+    ("width outside", -1, 1, -1, False),
+    ("run outside", 1, -1, -1, False),
+    ("space outside", 1, 1, 1, False),
+]
+
+
+def load_rules():
+    spec = importlib.util.spec_from_file_location("rules_under_test", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_pair(path, layer, width, run, space):
+    """A wide line with a narrow neighbour beside it over the given run."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("case")
+    box(cell, layer, 0, 0, width, run + 2)
+    box(cell, layer, width + space, 1, width + space + width / 2, 1 + run)
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", THRESHOLDS, ids=[row[0] for row in THRESHOLDS])
+@pytest.mark.parametrize("case, width_side, run_side, space_side, flagged", SIDES, ids=[row[0] for row in SIDES])
+def test_wide_threshold(tmp_path, rule, layer, width, run, space, case, width_side, run_side, space_side, flagged):
+    rules = load_rules()
+    line_width = width + width_side * STEP
+    line_run = run + run_side * STEP
+    line_space = space + space_side * STEP
+    print(f"{rule} {case}: width {line_width:.3f} um, run {line_run:.3f} um, space {line_space:.3f} um")
+    path = write_pair(tmp_path / "pair.gds", layer, line_width, line_run, line_space)
+    _, shapes = rules.load(str(path), "")
+    violations = rules.check_wide(shapes)
+    if flagged:
+        assert {found[0] for found in violations} == {rule}
+        assert all(found[1] == pytest.approx(line_space, abs=1e-3) for found in violations)
+        assert all(found[2] == pytest.approx(line_run, abs=1e-3) for found in violations)
+    else:
+        assert violations == []
+
+
+@pytest.mark.parametrize("distance, inside", [(LATCHUP_LIMIT - 0.1, True), (LATCHUP_LIMIT + 0.1, False)])
+def test_latchup_threshold(tmp_path, distance, inside):
+    rules = load_rules()
+    print(f"LU.b: far end of the N+ area {distance:.2f} um from the tie")
+    _, shapes = rules.load(str(write_case(tmp_path / "latchup.gds", tie_x=distance)), "")
+    outside, farthest = rules.check_latchup(shapes)
+    if inside:
+        assert outside == []
+        assert farthest == pytest.approx(distance, abs=0.05)
+    else:
+        assert sum(piece.area() for piece in outside) == pytest.approx(0.1, abs=0.01)
 
 
 def test_missing_gds_fails(tmp_path):
