@@ -19,7 +19,7 @@ cload vout 0 5p
 * crossing such as slow transistors cold at 1.32 V it would guess 85 C.
 alterparam rota_op_temp=$temp
 reset
-save v(vout) v(xdut.vref) v(xdut.va) i(vdd)
+save v(vout) v(xdut.vref) v(xdut.va) v(xdut.xcore.nref) v(xdut.xcore.nrest) i(vdd)
 op
 let vref_op = v(xdut.vref)
 let va_op = v(xdut.va)
@@ -29,6 +29,16 @@ if op_ok
   echo "operating point in range: VREF $&vref_op V, VA $&va_op V, supply $&idd_op A"
   let vout_mv = v(vout) * 1000
   echo "vout_mv = $&vout_mv"
+
+  * show the drains of the VREF and rest sources against VA
+  * Either drain above VA lets the supply reach VREF or VREST through its source.
+  let va_mv = va_op * 1000
+  let nref_mv = v(xdut.xcore.nref) * 1000
+  let nrest_mv = v(xdut.xcore.nrest) * 1000
+  echo "va_mv = $&va_mv"
+  echo "nref_mv = $&nref_mv"
+  echo "nrest_mv = $&nrest_mv"
+
   ac dec 10 100 1e6
   meas ac supply_gain_db find vdb(vout) at=10e3
   let psrr_db = -supply_gain_db
