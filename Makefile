@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test flow gmid layout layout-rules layout-picture unit-test pending signoff test typical plots \
+.PHONY: all logic logic-test flow gmid layout layout-rules layout-wiring layout-picture unit-test pending signoff test typical plots \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -46,6 +46,10 @@ build/layout/rota_buffer.gds: layout/rota_buffer.py
 layout-rules: layout
 	python3 layout/rules.py build/layout/rota_buffer.gds
 
+# Pair wiring of the extracted buffer, from the netlist of the last rota_buffer sign-off run
+layout-wiring:
+	python3 layout/wiring.py build/signoff/rota_buffer/netlists/rota_buffer.spice
+
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_buffer.gds doc/rota_buffer_layout.png
 
@@ -61,7 +65,7 @@ signoff: all
 	signoff run signoff/rota.toml
 	signoff run signoff/rota_buffer.toml
 
-test: all unit-test layout-rules pending signoff
+test: all unit-test layout-rules pending signoff layout-wiring
 
 # Datasheet plots from the run folders of the last sign-off run
 PLOT_RUN ?= build/signoff/rota

@@ -238,3 +238,197 @@ Review of the first circuit
        to 41.5 dB.
      - Rows psrr, tempco and noise on the extracted buffer at every corner,
        and the crossings in the characterisation document.
+
+Review of the drawn buffer and the noise model
+----------------------------------------------
+
+A third review read the drawn buffer, the noise model and the logic against
+the measured reference and the extracted runs, and found T1 to T10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - T1
+     - The hand-over bump and the offset steps between pairs add up in the
+       ripple (6.51 mV at slow_cold, draw 8, levels over 2.75 mV and a bump
+       of up to 2.86 mV past them).
+     - Larger drain switches at the same W/L, a slower dump ramp fall and a
+       faster load ramp rise each broke the hand-over tail on the schematic.
+       The degenerated mirror load and 80 um2 input devices took the worst
+       ripple to 4.81, 4.58 and 5.54 mV at tt, slow_cold and fast_hot. At
+       fast_hot 2.67 mV of it comes with nominal devices. Not fixed in
+       full against the 4.5 mV budget.
+     - Row ripple on the extracted buffer, 16 draws at each of three
+       corners. The budget miss stays on the open list, and the attempts
+       are in the design note Buffer: hand-over bump and offset steps in
+       the ripple.
+   * - T2
+     - The bare mirror load carried more flicker than the input pair, so
+       rotation could cut the buffer's flicker by only 1.6 to 2.1 dB.
+     - Each side of the load is 36 um by 1.25 um over 15 k of rppd, and the
+       second stage is 72 um by 1 um so that DB tracks DA. The static parts
+       keep at most 12.4% of the flicker power over 10 to 40 Hz (fast_hot,
+       schematic).
+     - Rows flicker_reduction and buffer_loop_pm at every corner, with the
+       static share printed by the model bench. The candidates are in the
+       design note Model: flicker reduction held by the mirror load.
+   * - T3
+     - The load's offset, 3 mV sigma at VOUT, overran its share of the
+       output error.
+     - The degeneration divides the load's offset current by 2.2 to 2.8.
+     - Row vout over 16 draws at each of three corners: 587.7 to 614.3 mV.
+   * - T4
+     - The rest copy of R4 was not resized with R4, so NREST sat above VA at
+       fast_hot_low.
+     - xr4r is 53.4 um, R4 times the current ratio.
+     - The crossings run prints VA, NREF and NREST: 559.3, 526.6 and
+       516.6 mV at fast_hot_low, as the characterisation document records.
+   * - T5
+     - The pairs' extracted wiring differed by up to 42% and no shield ran
+       between the pairs' gate lines.
+     - Each pair has a tile of its own, and tiles 1 to 3 are copies of tile
+       0. A VSS spine runs up every tile boundary, and the driver sits two
+       rows away from the input strips.
+     - The make target layout-wiring in the test command holds every pair
+       net class within 5% on the extracted netlist (0.42% at most), and
+       row ripple.
+   * - T6
+     - The model's ideal reset predicted 15.2 and 20.0 dB where the
+       reference measured 5.9 and 12.3 dB.
+     - One rest rate for every trap, fitted to both measurements (2.62
+       times the rate while on, residuals -1.34 and +0.78 dB), is the
+       model's default. The bench prints the ideal reset beside it as a
+       bound.
+     - The model test in the reference's configuration, and row
+       flicker_reduction judged on the fitted model.
+   * - T7
+     - The drain switches were grouped as static.
+     - Devices are grouped from the nets as windowed and reset, windowed
+       only, or static.
+     - Model tests with a known answer for each group.
+   * - T8
+     - The rule tests passed with most thresholds halved or doubled.
+     - Each threshold of the rule script has a case just inside and just
+       outside it.
+     - The rule tests. Each of the 16 thresholds, halved and doubled in
+       turn in a copy of the script, fails them in all 32 copies.
+   * - T9
+     - The logic's reset was never tested from the unknown power-up state.
+     - The testbench releases reset from X flops in three extra instances
+       and fails on any X or Z on EN. The make target logic-test fails
+       when the testbench does.
+     - Row logic_bench (0 failures), and the planted fault
+       freeze_after_register (19 failures).
+   * - T10
+     - The hold figure came from a minimum output delay that the constraints
+       disowned, and the extraction was scaled by factors with no source in
+       the PDK.
+     - The constraints state a hold exception on every output with its
+       reason, and the extraction is read unscaled at both corners.
+     - Rows logic_setup, logic_hold and logic_route (bench flow). The worst
+       hold path runs from TEST_FREEZE through an inserted hold buffer to
+       the D pin of count[0].
+
+Review of the degenerated mirror load
+-------------------------------------
+
+A fresh review read the first degenerated load (15 um by 1.25 um a side over
+30 k, second stage 20 um by 1 um) against the specification and the budgets
+of the architecture. It simulated the buffer alone on the schematic with
+nominal devices at tt, slow_cold and fast_hot, with a deck of its own that
+prints each device's operating point frozen and in mid-crossfade, the loop
+gain, an input sweep, a temperature sweep and the output offset, and it ran
+16 draws of mismatch at each of three corners for both loads. The
+buffer_step, handover, psrr and noise benches ran for both loads, and
+startup_frozen for the new one only. No extracted netlist was simulated in
+the review. Its fault L1 led to the load as now (36 um by 1.25 um over 15 k,
+second stage 72 um by 1 um), whose figures are given in the answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Finding
+     - Fix or answer
+     - Covered by
+   * - L1
+     - DA rose by 0.1 V while the pair drain stayed, so in mid-crossfade
+       the load switches sat 6 to 39 mV under their saturation voltage at
+       every corner (80 to 90 mV over it before). The mid-crossfade output
+       moved from the frozen level by up to 0.70 mV at fast_hot. Fault.
+     - The wide load over 15 k keeps DA within 12 mV of its level with the
+       bare load. The switches have 85 to 93 mV over their saturation
+       voltage frozen and 54 to 71 mV in mid-crossfade. The design note
+       Buffer: load switches lose saturation over a degenerated load gives
+       the cause.
+     - Row ripple on the extracted buffer (6.28 mV at fast_hot with the
+       first load, 5.54 mV as now).
+   * - L2
+     - The pair, tail and load margins are as before. The pair is 18 mV
+       under its saturation voltage at fast_hot with either load.
+     - With 80 um2 devices the pair is 25 mV under it at fast_hot, with a
+       drain-source voltage of 0.10 V, about 3.4 thermal voltages. It keeps
+       70 mV over it at slow_cold.
+     - Row handover_tail and row ripple.
+   * - L3
+     - VOUT stays within 5 mV of twice the input for inputs of 0.20 to
+       0.50 V at fast_hot, and both second-stage devices keep at least
+       0.30 V of margin.
+     - None needed.
+     - Rows vout and function.
+   * - L4
+     - The systematic offset at VOUT fell from -3.61 to -0.04 mV at fast_hot
+       and the random offset from 3.63 to 1.96 mV sigma.
+     - As now, the systematic offset is 0.11, -0.03 and 0.69 mV at tt,
+       slow_cold and fast_hot.
+     - Row vout.
+   * - L5
+     - The frozen phase margin fell from 78.5 to 70.2 deg, and the Miller
+       zero stays in the left half-plane.
+     - As now, 72.3 to 74.1 deg at the three corners and at least 68.0 deg
+       at the crossings.
+     - Row buffer_loop_pm and the crossings run.
+   * - L6
+     - The two-pair step overshoot rose from 4.7 to 17.6% at slow_cold.
+       Concern.
+     - As now, 12.9, 14.7 and 9.8% on the schematic at tt, slow_cold and
+       fast_hot.
+     - Row buffer_step_overshoot on the extracted buffer.
+   * - L7
+     - The hand-over spike grew from 0.46 to 0.57 mV at slow_cold and from
+       0.61 to 0.85 mV at fast_hot, and settling within 50 uV takes 345 ns
+       at worst.
+     - As now, 0.65, 0.55 and 1.13 mV at tt, slow_cold and fast_hot in
+       the handover_tail bench on the schematic.
+     - Row handover_spike on the extracted buffer.
+   * - L8
+     - The new resistors add thermal and flicker noise, and the output
+       noise still fell.
+     - None needed.
+     - Row noise.
+   * - L9
+     - The size comments in the netlist gave the wrong gm/ID of the load and
+       the wrong spread of DB against DA. Concern.
+     - The comments now give the figures of the load as now.
+     - Reading of the netlist.
+   * - L10
+     - PSRR from VDD was 44.4, 42.8 and 47.3 dB. Rejection from VSS was not
+       run, and the resistor bodies sit on VSS.
+     - None needed.
+     - Row psrr at every corner and at the crossings.
+   * - L11
+     - The degenerated diode has one solution for each current, so no
+       second stable state was found, and startup_frozen settled.
+     - None needed.
+     - Row startup and the start-up mismatch run.
+   * - L12
+     - At tt the load kept 6.9% of the pair's flicker power.
+     - As now, the static parts keep 9.1 to 12.4% of the buffer's flicker
+       power on the schematic.
+     - Row flicker_reduction and the static share of the model bench.

@@ -82,8 +82,8 @@ SUBCIRCUITS = {
         ("xmtail3", "pmos", "tail", "VBP", "VDD", "VDD", 2, 2, 1),
         ("xmsteer", "pmos", "source", "TAILN", "tail", "VDD", 2, 0.25, 1),
         ("xmdump", "pmos", "VSS", "TAILP", "tail", "VDD", 2, 0.25, 1),
-        ("xma", "pmos", "pda", "gatea", "source", "source", 60, 1, 6),
-        ("xmb", "pmos", "pdb", "gateb", "source", "source", 60, 1, 6),
+        ("xma", "pmos", "pda", "gatea", "source", "source", 80, 1, 8),
+        ("xmb", "pmos", "pdb", "gateb", "source", "source", 80, 1, 8),
         ("xmina", "nmos", "gatea", "GIN", "FB", "VSS", 0.5, 0.13, 1),
         ("xminb", "nmos", "gateb", "GIN", "INP", "VSS", 0.5, 0.13, 1),
         ("xmresta", "nmos", "gatea", "GREST", "VREST", "VSS", 0.5, 0.13, 1),
@@ -95,9 +95,11 @@ SUBCIRCUITS = {
         ("xmdumpb", "pmos", "VSS", "GDN", "pdb", "pdb", 2.5, 0.75, 1),
     ]),
     "rota_buffer_amp": (["VDD", "VSS", "VBP", "DA", "DB", "OUT", "FB"], [
-        ("xmla", "nmos", "DA", "DA", "VSS", "VSS", 12, 1, 2),
-        ("xmlb", "nmos", "DB", "DA", "VSS", "VSS", 12, 1, 2),
-        ("xm2", "nmos", "OUT", "DB", "VSS", "VSS", 144, 1, 24),
+        ("xmla", "nmos", "DA", "DA", "SLA", "VSS", 36, 1.25, 4),
+        ("xrla", "rppd", "SLA", "VSS", "VSS", 0.5, 28.75),
+        ("xmlb", "nmos", "DB", "DA", "SLB", "VSS", 36, 1.25, 4),
+        ("xrlb", "rppd", "SLB", "VSS", "VSS", 0.5, 28.75),
+        ("xm2", "nmos", "OUT", "DB", "VSS", "VSS", 72, 1, 12),
         ("xmp2", "pmos", "OUT", "VBP", "VDD", "VDD", 40, 2, 20),
         ("xrzero", "rppd", "DB", "miller", "VSS", 0.5, 5.8),
         ("xcmiller", "cmim", "miller", "OUT", 32, 32),
@@ -160,25 +162,43 @@ PASSIVE_GAP = 1.0
 TRACK_WIDTH = 0.2
 TRACK_PITCH = 0.55
 TRACK_SPACE = 0.35
-ROW_WIDTH = 200.0
 SPINE_PITCH = 0.7
 SPINE_GUARD = 3.0
 WIDE_STRIP = 15.0
+QUIET_SPACE = 1
+TILE_MARGIN = 1.5       # half the space between two tiles, above WELL_GAP and the spine pitch
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-# Stages of a driver row from the left, output stages first
-# The load ramp sits beside the sense inverter on its output, and each NAND beside its ramp,
-# so that the load and dump ramps carry about equal wiring.
-DRIVER_ORDER = ["xcsrest", "xtailp", "xtail", "xgrest", "xload", "xgl", "xglnand", "xgd", "xgdnand", "xd3", "xd1"]
+# Rows of a pair from the bottom, "input" standing for the input strips and a tilde for a mirrored device
+# The drain switches of the B side mirror those of the A side, so that each ramp lies beside a
+# drain of either side.
+PAIR_ROWS = [["xmrestcs", "input", "xmina", "xmresta", "xmrestb", "xminb"],
+             ["xmtail1", "xmtail2", "xmdump", "xmloada", "xmdumpa", "~xmdumpb", "~xmloadb", "xmsteer", "xmtail3"]]
+INPUTS = ["xma", "xmb"]
+
+# Stages of a driver in rows from the pair rows up, reversed stages marked with a minus
+# The two ramps sit mirrored on either side of the sense inverter, so that the load and dump
+# ramps carry about equal wiring, and the first row sets the width of the tile.
+DRIVER_ROWS = [["xgl", "xload", "-xgd"], ["xglnand", "xgdnand", "xgrest", "xtail", "xtailp", "xcsrest", "xd3", "xd1"]]
+
+# Order of the devices of a stage, where it differs from the schematic
+# The ramp capacitor sits between the two starve devices on the ramp node.
+STAGE_ORDER = ["xmp", "xmp_starve", "xcramp", "xmn_starve", "xmn"]
+
+# Nets of the first tile that must carry equal wiring, matched by their drawn length
+MATCHED = [("gl0", "gd0"), ("xpair0.pda", "xpair0.pdb"), ("xpair0.gatea", "xpair0.gateb")]
+MATCH_ATTEMPTS = 6
+MATCH_TOLERANCE = 0.5
 
 # Net classes for spacing and shielding
-QUIET_NETS = {"DA", "DB", "FB", "INP", "OUT", "xamp.miller"}
+QUIET_NETS = {"DA", "DB", "FB", "INP", "OUT", "xamp.miller", "xamp.SLA", "xamp.SLB"}
 BIAS_NETS = {"VREST", "VBP", "IB"}
-TRACK_GROUPS = ["supply", "quiet", "bias", "gate", "pair0", "pair1", "pair2", "pair3", "driver"]
+DRIVER_BIAS_NETS = {"vbn_driver", "vbp_driver"}
+TRACK_GROUPS = ["supply", "drain", "ramp", "gate", "source", "quiet", "bias", "driver_bias", "driver"]
 
 
 def net_class(net):
@@ -188,10 +208,16 @@ def net_class(net):
         return "quiet"
     if net in BIAS_NETS:
         return "bias"
+    if net in DRIVER_BIAS_NETS:
+        return "driver_bias"
     if re.fullmatch(r"xpair\d\.gate[ab]", net):
         return "gate"
+    if re.fullmatch(r"xpair\d\.pd[ab]", net):
+        return "drain"
     if net.startswith("xpair"):
-        return net.split(".")[0][1:]
+        return "source"
+    if re.fullmatch(r"g[ld]\d", net):
+        return "ramp"
     return "driver"
 
 
@@ -214,6 +240,13 @@ class Part:
     def bbox(self):
         return (min(s[1] for s in self.shapes), min(s[2] for s in self.shapes),
                 max(s[3] for s in self.shapes), max(s[4] for s in self.shapes))
+
+    def mirrored(self):
+        """The same piece mirrored left to right."""
+        part = Part(self.name, self.kind, self.well)
+        part.shapes = [(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in self.shapes]
+        part.pins = [(net, -x, y, level) for net, x, y, level in self.pins]
+        return part
 
 
 # Netlist flattening
@@ -433,34 +466,34 @@ def cmim(device):
     return part
 
 
-# Common-centroid array of the input pairs
-def input_array(devices, flipped):
-    """One row of the array: pairs 0 to 3, or 3 to 0 mirrored, with a dummy at each end."""
-    by_name = {device["name"]: device for device in devices}
-    parts = []
-    order = [3, 2, 1, 0] if flipped else [0, 1, 2, 3]
-    for pair in order:
-        a = by_name[f"xpair{pair}.xma"]
-        b = by_name[f"xpair{pair}.xmb"]
-        source = a["s"]
-        columns = [a["d"], source, b["d"], source, a["d"], source, b["d"]]
-        gates = [a["g"], b["g"], b["g"], a["g"], a["g"], b["g"]]
-        if flipped:
-            columns.reverse()
-            gates.reverse()
-        finger_width = a["w"] / a["ng"]
-        parts.append(mos_strip(f"xpair{pair}.unit", "pmos", columns, gates, finger_width, a["l"], source))
-    ends = (order[0], order[-1])
-    dummies = []
-    for pair in ends:
-        source = by_name[f"xpair{pair}.xma"]["s"]
-        finger_width = by_name[f"xpair{pair}.xma"]["w"] / by_name[f"xpair{pair}.xma"]["ng"]
-        dummies.append(mos_strip(f"xpair{pair}.dummy", "pmos", [source, source], [source], finger_width,
-                                 by_name[f"xpair{pair}.xma"]["l"], source))
-    return [dummies[0]] + parts + [dummies[1]]
+# Input row of one pair
+def input_strips(a, b):
+    """The A and B fingers of one pair as strips mirrored about the row's centre, with a dummy at each end."""
+    fingers = int(a["ng"])
+    if fingers % 2 or (b["ng"], b["w"], b["l"], b["s"]) != (a["ng"], a["w"], a["l"], a["s"]):
+        raise ValueError(f"{a['name']} and {b['name']} need equal sizes and an even finger count")
+    source, finger_width, length = a["s"], a["w"] / fingers, a["l"]
+
+    # Alternate the drain columns, so that each half of the row holds half of the A and B fingers.
+    # The second half is the first in reverse, so its top gate bar is on the other gate.
+    drains = [a["d"] if index % 2 == 0 else b["d"] for index in range(fingers // 2 + 1)]
+    columns = [drains[index // 2] if index % 2 == 0 else source for index in range(fingers + 1)]
+    gates = [a["g"] if drains[(index + 1) // 2] == a["d"] else b["g"] for index in range(fingers)]
+
+    # Split a half that would need a tap row into strips of an even finger count, because the
+    # gate bars take the space below the strip that a tap row would use.
+    most = max(2, int((WIDE_STRIP - COLUMN) / (COLUMN + length)) // 2 * 2)
+    halves = [(start, min(start + most, fingers)) for start in range(0, fingers, most)]
+    name = a["name"].rsplit(".", 1)[0]
+    halves = [(columns[start:stop + 1], gates[start:stop]) for start, stop in halves]
+    halves += [(cols[::-1], gs[::-1]) for cols, gs in reversed(halves)]
+    strips = [mos_strip(f"{name}.input{index}", "pmos", cols, gs, finger_width, length, source)
+              for index, (cols, gs) in enumerate(halves)]
+    dummy = mos_strip(f"{name}.dummy", "pmos", [source, source], [source], finger_width, length, source)
+    return [dummy] + strips + [dummy]
 
 
-# Placement in rows with a routing channel above each
+# Placement
 def gap(left, right):
     if "rppd" in (left.kind, right.kind) or "cmim" in (left.kind, right.kind):
         return PASSIVE_GAP if left.kind != "cmim" or right.kind != "cmim" else WELL_GAP
@@ -469,24 +502,38 @@ def gap(left, right):
     return PART_GAP
 
 
-class Floor:
-    def __init__(self):
-        self.rows = []
-
-    def add_row(self, parts):
-        self.rows.append(parts)
-
-    def fill(self, parts, width=ROW_WIDTH):
-        row, used = [], 0.0
-        for part in parts:
-            x0, _, x1, _ = part.bbox()
-            if row and used + (x1 - x0) > width:
-                self.rows.append(row)
-                row, used = [], 0.0
+def fill_groups(groups, width):
+    """Break a list of groups of parts into rows no wider than width, keeping each group whole
+    where it fits in a row."""
+    rows, row = [], []
+    for group in groups:
+        if row and place(row + group, 0.0)["right"] > width:
+            rows.append(row)
+            row = []
+        for part in group:
+            if row and place(row + [part], 0.0)["right"] > width:
+                rows.append(row)
+                row = []
             row.append(part)
-            used += x1 - x0 + WELL_GAP
-        if row:
-            self.rows.append(row)
+    if row:
+        rows.append(row)
+    return rows
+
+
+def place(parts, origin):
+    """Set the x of every part from origin and return the row's parts with offsets and its pins."""
+    x, previous, placed, pins = origin, None, [], []
+    for part in parts:
+        x0, y0, x1, _ = part.bbox()
+        if previous is not None:
+            x += gap(previous, part)
+        dx = x - x0
+        placed.append((part, dx, -y0))
+        pins.extend((net, px + dx, py - y0, level) for net, px, py, level in part.pins)
+        x += x1 - x0
+        previous = part
+    height = max(part.bbox()[3] - part.bbox()[1] for part in parts)
+    return {"parts": placed, "pins": pins, "height": height, "right": x}
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -497,30 +544,12 @@ def via_box(cell, layer, x, y):
     rect(cell, layer, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
 
-def place_rows(floor):
-    """Set the x of every part and return each row's parts with offsets and its pins."""
-    rows = []
-    for row in floor.rows:
-        x, previous, placed, pins = 0.0, None, [], []
-        for part in row:
-            x0, y0, x1, _ = part.bbox()
-            if previous is not None:
-                x += gap(previous, part)
-            dx = x - x0
-            placed.append((part, dx, -y0))
-            pins.extend((net, px + dx, py - y0, level) for net, px, py, level in part.pins)
-            x += x1 - x0
-            previous = part
-        height = max(part.bbox()[3] - part.bbox()[1] for part in row)
-        rows.append({"parts": placed, "pins": pins, "height": height, "width": x})
-    return rows
-
-
+# Spines
 def shortest(rows, net):
     """Spine position that adds the least track length over the rows of the net."""
     extents = []
     for row in rows:
-        xs = [x for name, x, _, _ in row["pins"] if name == net]
+        xs = [x for name, x, _, _ in row if name == net]
         if xs:
             extents.append((min(xs), max(xs)))
 
@@ -536,25 +565,22 @@ def spine_space(net, other):
     return SPINE_PITCH if len(classes) == 1 or "supply" in classes else SPINE_GUARD
 
 
-def choose_spines(rows):
-    """Give every net that spans rows a Metal4 spine near its pins, clear of other spines and capacitor straps."""
+def choose_spines(rows, nets, low_x, high_x, placed, raised=()):
+    """Give each net a Metal4 spine near its pins, inside low_x to high_x, clear of other spines,
+    capacitor straps and the via stacks of raised nets. rows holds the pins of each row, and placed
+    the spines already drawn."""
     spans = {}
     for index, row in enumerate(rows):
-        for net, x, _, _ in row["pins"]:
-            spans.setdefault(net, {"rows": set(), "xs": []})
-            spans[net]["rows"].add(index)
-            spans[net]["xs"].append(x)
-    blocked = [[x for _, x, _, level in row["pins"] if level == "m4"] for row in rows]
-    width = max(row["width"] for row in rows)
-    placed = []
+        for net, _, _, _ in row:
+            spans.setdefault(net, set()).add(index)
+    blocked = [[x for net, x, _, level in row if level == "m4" or net in raised] for row in rows]
     spine_x = {}
-    multi = [net for net, span in spans.items() if len(span["rows"]) > 1]
-    for net in sorted(multi, key=lambda n: -(max(spans[n]["rows"]) - min(spans[n]["rows"]))):
-        low, high = min(spans[net]["rows"]), max(spans[net]["rows"])
+    for net in sorted(nets, key=lambda n: -(max(spans[n]) - min(spans[n]))):
+        low, high = min(spans[net]), max(spans[net])
         centre = shortest(rows, net)
         for step in range(4000):
             x = snap(centre + (step + 1) // 2 * (1 if step % 2 else -1) * 0.35)
-            if x < 0.5 or x > width:
+            if x < low_x or x > high_x:
                 continue
             if any(abs(x - other) < spine_space(net, neighbour) and not (high < a or low > b)
                    for other, a, b, neighbour in placed):
@@ -566,7 +592,7 @@ def choose_spines(rows):
             raise RuntimeError(f"no room for the spine of {net}")
         placed.append((x, low, high, net))
         spine_x[net] = x
-    return spans, spine_x
+    return spine_x
 
 
 def pack_tracks(intervals):
@@ -584,138 +610,372 @@ def pack_tracks(intervals):
     return assigned, len(tracks)
 
 
-def build(floor):
-    cell = gdstk.Cell(TOP)
-    rows = place_rows(floor)
-    spans, spine_x = choose_spines(rows)
+def extent(xs, spine=None):
+    """Track extent over the given pins and spine, at least 0.8 um long."""
+    low, high = min(xs), max(xs)
+    if spine is not None:
+        low, high = min(low, spine), max(high, spine)
+    centre = (low + high) / 2
+    return min(low - 0.15, centre - 0.4), max(high + 0.15, centre + 0.4)
 
+
+# Floorplan
+def tile_parts(devices, pair):
+    """Rows of one pair's tile from the bottom: the pair rows, then its driver."""
+    by_name = {device["name"]: device for device in devices}
+    prefix, driver = f"xpair{pair}.", f"xdriver{pair}."
+    own = [d for d in devices if d["name"].startswith(prefix) and d["kind"] in ("nmos", "pmos")]
+    listed = set(INPUTS).union(name.lstrip("~") for names in PAIR_ROWS for name in names)
+    pair_rows, axes = [], []
+    for names in PAIR_ROWS:
+        row, axis = [], None
+        for name in names:
+            if name == "input":
+                strips = input_strips(*(by_name[prefix + device] for device in INPUTS))
+                axis = len(row) + len(strips) // 2
+                row.extend(strips)
+            elif prefix + name.lstrip("~") in by_name:
+                part = mos_device(by_name[prefix + name.lstrip("~")])
+                if name.startswith("~") and axis is None:
+                    axis = len(row)
+                row.append(part.mirrored() if name.startswith("~") else part)
+        pair_rows.append(row)
+        axes.append(axis)
+    pair_rows[-1].extend(mos_device(d) for d in own if d["name"][len(prefix):] not in listed)
+
+    # Indent the pair rows so that their mirror axes line up, which keeps the A and B routes alike.
+    centres = []
+    for row, axis in zip(pair_rows, axes):
+        placed = place(row, 0.0)["parts"]
+        if axis is not None:
+            before, after = placed[axis - 1], placed[axis]
+            centres.append((before[0].bbox()[2] + before[1] + after[0].bbox()[0] + after[1]) / 2)
+        else:
+            centres.append(None)
+    known = [centre for centre in centres if centre is not None]
+    indents = [max(known) - centre if centre is not None else 0.0 for centre in centres]
+
+    def order(device):
+        last = device["name"].rsplit(".", 1)[1]
+        return STAGE_ORDER.index(last) if last in STAGE_ORDER else len(STAGE_ORDER)
+
+    # keep the inner stages of a stage together where they fit in a row
+    driver_rows, listed = [], set()
+    for names in DRIVER_ROWS:
+        groups = []
+        for name in names:
+            stage = name.lstrip("-")
+            inner = {}
+            for device in devices:
+                if device["name"].startswith(f"{driver}{stage}."):
+                    key = device["name"][len(driver) + len(stage) + 1:].split(".")[0]
+                    inner.setdefault(key, []).append(device)
+            inner = [[draw(device) for device in sorted(group, key=order)] for group in inner.values()]
+            if name.startswith("-"):
+                inner = [group[::-1] for group in inner[::-1]]
+            groups.extend(inner)
+            listed.add(stage)
+        driver_rows.append(groups)
+    driver_rows[-1].extend([draw(d)] for d in devices if d["name"].startswith(driver)
+                           and d["name"][len(driver):].split(".")[0] not in listed)
+    width = max([place(row, indent)["right"] for row, indent in zip(pair_rows, indents)]
+                + [place(sum(driver_rows[0], []), 0.0)["right"]])
+    rows = list(pair_rows)
+    for groups in driver_rows:
+        rows.extend(fill_groups(groups, width))
+    return rows, indents + [0.0] * (len(rows) - len(pair_rows))
+
+
+def draw(device):
+    if device["kind"] == "cmim":
+        return cmim(device)
+    if device["kind"] == "rppd":
+        return rppd(device) if device["l"] < 10 else rppd_across(device)
+    return mos_device(device)
+
+
+def floorplan(devices):
+    """The four pair tiles side by side, with the amplifier and bias below and the shared nets'
+    spines in a column on the left."""
+    tiles, indents = zip(*(tile_parts(devices, pair) for pair in range(4)))
+    inner = max(place(row, indent)["right"] for row, indent in zip(tiles[0], indents[0]))
+    pitch = snap(inner + 2 * TILE_MARGIN)
+    tile_nets = [{net for row in tile for part in row for net, _, _, _ in part.pins} for tile in tiles]
+    amp = [d for d in devices if not re.match(r"x(pair|driver)\d\.", d["name"])]
+    amp_nets = set()
+    for device in amp:
+        amp_nets.update(value for key, value in device.items() if key in ("d", "g", "s", "b", "a", "top", "bottom"))
+    shared = {net for net in tile_nets[0] if net in amp_nets or all(net in nets for nets in tile_nets)}
+    return tiles, indents[0], pitch, shared, amp
+
+
+def layout(devices):
+    tiles, indents, pitch, shared, amp = floorplan(devices)
+    tile_rows = len(tiles[0])
+
+    # place the amplifier and bias rows, capacitors first
+    capacitors = [[draw(d)] for d in amp if d["kind"] == "cmim" or (d["kind"] == "rppd" and d["l"] < 10)]
+    others = [[draw(d)] for d in amp if d["kind"] in ("nmos", "pmos") or (d["kind"] == "rppd" and d["l"] >= 10)]
+    width = 4 * pitch - 2 * TILE_MARGIN
+    amp_parts = fill_groups(capacitors, width) + fill_groups(others, width)
+
+    # side column of the shared spines
+    rows_nets = [{net for part in row for net, _, _, _ in part.pins} for row in amp_parts]
+    rows_nets += [{net for part in row for net, _, _, _ in part.pins} for row in tiles[0]]
+    side = sorted((net for net in shared if sum(net in nets for nets in rows_nets) > 1 or net == "VSS"),
+                  key=lambda net: (TRACK_GROUPS.index(net_class(net)) if net not in ("VDD", "VSS") else 99, net))
+    side_x, x, previous = {}, 0.5, None
+    for net in side:
+        if previous is not None:
+            x += spine_space(previous, net)
+        side_x[net] = snap(x)
+        previous = net
+    left = snap(x + SPINE_GUARD)
+    right = left + 4 * pitch
+
+    # place every row
+    rows = []
+    for parts in amp_parts:
+        row = place(parts, left + TILE_MARGIN)
+        row.update(kind="amp")
+        rows.append(row)
+    for index in range(tile_rows):
+        placed = [place(tile[index], left + pair * pitch + TILE_MARGIN + indents[index])
+                  for pair, tile in enumerate(tiles)]
+        names = [{} for _ in tiles]
+        for pair, row in enumerate(placed):
+            for (net, x, y, level), (net0, x0, y0, level0) in zip(row["pins"], placed[0]["pins"]):
+                assert (snap(x - x0), y, level) == (snap(pair * pitch), y0, level0), (net, net0)
+                assert names[pair].setdefault(net0, net) == net, (net0, net)
+        rows.append({"kind": "tile", "parts": [p for row in placed for p in row["parts"]],
+                     "pins": [p for row in placed for p in row["pins"]], "local": placed[0]["pins"],
+                     "names": names, "height": placed[0]["height"], "right": placed[-1]["right"]})
+    return rows, side_x, left, right, pitch, shared
+
+
+def multi_row(row_pins, shared):
+    """The nets other than the shared ones that have pins in more than one row."""
+    spans = {}
+    for index, pins in enumerate(row_pins):
+        for net, _, _, _ in pins:
+            if net not in shared:
+                spans.setdefault(net, set()).add(index)
+    return [net for net, rows in spans.items() if len(rows) > 1]
+
+
+def build(devices):
+    cell = gdstk.Cell(TOP)
+    rows, side_x, left, right, pitch, shared = layout(devices)
+    first_tile = min(index for index, row in enumerate(rows) if row["kind"] == "tile")
+    names = [{} for _ in range(4)]
+    for row in rows[first_tile:]:
+        for pair in range(4):
+            names[pair].update(row["names"][pair])
+
+    # choose the spines of the amplifier and of one tile, then repeat that tile's spines
+    placed = [(x, 0, len(rows) - 1, net) for net, x in side_x.items()]
+    amp_pins = [row["pins"] if row["kind"] == "amp" else [] for row in rows]
+    spine_x = dict(side_x)
+    spine_x.update(choose_spines(amp_pins, multi_row(amp_pins, shared), left, right, placed))
+    tile_pins = [row["local"] if row["kind"] == "tile" else [] for row in rows]
+    boundary = [(left + pair * pitch, first_tile, len(rows) - 1, "VSS") for pair in range(5)]
+    raised = {net for net in shared if net_class(net) == "quiet"}
+    local_x = choose_spines(tile_pins, multi_row(tile_pins, shared),
+                            left + TILE_MARGIN, left + pitch - TILE_MARGIN, placed + boundary, raised)
+    for pair in range(4):
+        spine_x.update({names[pair][net]: x + pair * pitch for net, x in local_x.items()})
+
+    # Route, then pad the shorter net of each matched couple until both have the same drawn length.
+    pads = {}
+    for attempt in range(MATCH_ATTEMPTS):
+        plan = route(rows, side_x, left, right, pitch, shared, names, spine_x, pads)
+        lengths = {net: wire_length(rows, plan, spine_x, net) for couple in MATCHED for net in couple}
+        worst = max(abs(lengths[a] - lengths[b]) for a, b in MATCHED)
+        if worst < MATCH_TOLERANCE:
+            break
+        for a, b in MATCHED:
+            if abs(lengths[a] - lengths[b]) >= MATCH_TOLERANCE:
+                short = a if lengths[a] < lengths[b] else b
+                pads[short] = pads.get(short, 0.0) + abs(lengths[a] - lengths[b])
+    else:
+        raise RuntimeError(f"matched nets still differ by {worst:.1f} um after {MATCH_ATTEMPTS} attempts")
+    for a, b in MATCHED:
+        print(f"drawn length {a} {lengths[a]:.1f} um, {b} {lengths[b]:.1f} um")
+    draw_cell(cell, rows, plan, side_x, spine_x, left, right, pitch, first_tile)
+    return cell, len(rows)
+
+
+def route(rows, side_x, left, right, pitch, shared, names, spine_x, pads):
+    """Stack the rows and give every net a track in the channel above each row that it reaches."""
     y = 0.0
-    track_y, track_extent, shield_y = {}, {}, []
+    plan = {"row_y": [], "track_y": {}, "track_extent": {}, "shields": [], "spans": {}, "raised": set()}
+    track_y, track_extent = plan["track_y"], plan["track_extent"]
     for index, row in enumerate(rows):
+        plan["row_y"].append(y)
+
+        # find the extent of each track
+        pins = row["local"] if row["kind"] == "tile" else row["pins"]
+        xs = {}
+        for net, x, _, _ in pins:
+            xs.setdefault(net, []).append(x)
+        if row["kind"] == "tile":
+            xs.setdefault("VSS", [])
+        intervals = {}
+        for net, values in xs.items():
+            if row["kind"] == "tile" and net in shared:
+                intervals[net] = (min(side_x.get(net, left), left) - 0.15, right + 0.15)
+            elif row["kind"] == "amp" and net in shared:
+                intervals[net] = extent(values, side_x.get(net))
+            else:
+                intervals[net] = extent(values, spine_x.get(net))
+
+        # Pad a net in the highest channel that it reaches, away from the input strips.
+        for net, pad in pads.items():
+            if net in intervals and index == max(i for i, r in enumerate(rows) if any(p[0] == net for p in
+                                                                                   r.get("local", []))):
+                low, high = intervals[net]
+                room = low - (left + TILE_MARGIN)
+                intervals[net] = (low - min(pad, room), high + max(0.0, pad - room))
+
+        # Pack the tracks class by class, each quiet net on its own. In a tile row the shared
+        # nets come first in their class, and every tile takes the track plan of the first.
+        channel = y + row["height"] + 0.8
+        count, groups = 0, []
+        for group in TRACK_GROUPS:
+            members = {net: span for net, span in intervals.items() if net_class(net) == group}
+            if group == "quiet":
+                groups.extend({net: span} for net, span in sorted(members.items()))
+            elif members:
+                groups.append(members)
+        for members in groups:
+            if count and net_class(next(iter(members))) != "supply":
+                plan["shields"].append((index, channel + 0.3 + count * TRACK_PITCH))
+                count += 1
+            if row["kind"] == "tile":
+                for net in sorted(net for net in members if net in shared):
+                    # Raise a quiet line that crosses every tile to Metal5, with an empty track on
+                    # either side for its via stacks, because its length would load the first stage.
+                    space = QUIET_SPACE if net_class(net) == "quiet" else 0
+                    if space:
+                        plan["raised"].add((index, net))
+                    track_y[(index, net)] = channel + 0.3 + (count + space) * TRACK_PITCH
+                    track_extent[(index, net)] = members.pop(net)
+                    count += 1 + 2 * space
+            assigned, used = pack_tracks(members)
+            for net, track in assigned.items():
+                copies = [(net, 0.0)]
+                if row["kind"] == "tile":
+                    copies = [(names[pair][net], pair * pitch) for pair in range(4)]
+                for name, shift in copies:
+                    track_y[(index, name)] = channel + 0.3 + (count + track) * TRACK_PITCH
+                    track_extent[(index, name)] = (members[net][0] + shift, members[net][1] + shift)
+            count += used
+        for (row_index, net) in track_y:
+            if row_index == index:
+                plan["spans"].setdefault(net, set()).add(index)
+        y = channel + 0.3 + count * TRACK_PITCH + 0.8
+    return plan
+
+
+def wire_length(rows, plan, spine_x, net):
+    """Drawn length of a net's tracks, spine and straps, in um."""
+    track_y, spans = plan["track_y"], plan["spans"][net]
+    total = sum(high - low for (index, name), (low, high) in plan["track_extent"].items() if name == net)
+    if net in spine_x:
+        ys = [track_y[(index, net)] for index in spans]
+        total += max(ys) - min(ys)
+    for index, row in enumerate(rows):
+        for name, _, py, _ in row["pins"]:
+            if name == net:
+                total += track_y[(index, net)] - (py + plan["row_y"][index])
+    return total
+
+
+def draw_cell(cell, rows, plan, side_x, spine_x, left, right, pitch, first_tile):
+    track_y, track_extent, spans = plan["track_y"], plan["track_extent"], plan["spans"]
+    for index, row in enumerate(rows):
+        y = plan["row_y"][index]
+
         # copy the shapes of the parts
         for part, dx, dy in row["parts"]:
             for layer, a, b, c, d in part.shapes:
                 rect(cell, layer, a + dx, b + dy + y, c + dx, d + dy + y)
 
-        # pack the tracks of the channel
-        intervals = {}
-        for net, x, _, _ in row["pins"]:
-            low, high = intervals.get(net, (x, x))
-            intervals[net] = (min(low, x), max(high, x))
-        for net in intervals:
-            low, high = intervals[net]
-            if net in spine_x:
-                low, high = min(low, spine_x[net]), max(high, spine_x[net])
-            centre = (low + high) / 2
-            intervals[net] = (min(low - 0.15, centre - 0.4), max(high + 0.15, centre + 0.4))
-        channel = y + row["height"] + 0.8
-        count, shields = 0, []
-        for group in TRACK_GROUPS:
-            members = {net: extent for net, extent in intervals.items() if net_class(net) == group}
-            if not members:
-                continue
-            if count and group != "supply":
-                shields.append(count)
-                count += 1
-            assigned, used = pack_tracks(members)
-            for net, track in assigned.items():
-                track_y[(index, net)] = channel + 0.3 + (count + track) * TRACK_PITCH
-                track_extent[(index, net)] = intervals[net]
-            count += used
-
-        # Shield each group of tracks from the next with a track on VSS, which joins the VSS
-        # spine, because the pair and driver nets swing at every hand-over.
+        # Shield each group of tracks from the next with a track on VSS, because the pair and
+        # driver nets swing at every hand-over. In a tile row the shields also join the VSS
+        # spines between the tiles.
+        shields = [ty for row_index, ty in plan["shields"] if row_index == index]
         if shields:
-            low = min(extent[0] for extent in intervals.values())
-            high = max(extent[1] for extent in intervals.values())
-            ground = spine_x["VSS"]
-            low, high = min(low, ground - 0.3), max(high, ground + 0.3)
-            for track in shields:
-                ty = channel + 0.3 + track * TRACK_PITCH
+            low = min(span[0] for (row_index, _), span in track_extent.items() if row_index == index)
+            high = max(span[1] for (row_index, _), span in track_extent.items() if row_index == index)
+            low, high = min(low, side_x["VSS"] - 0.3), max(high, side_x["VSS"] + 0.3)
+            joins = [side_x["VSS"]]
+            if row["kind"] == "tile":
+                low, high = min(low, left - 0.15), max(high, right + 0.15)
+                joins += [left + pair * pitch for pair in range(5)]
+            for ty in shields:
                 rect(cell, METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
-                via_box(cell, VIA3, ground, ty)
-                shield_y.append(ty)
+                for x in joins:
+                    via_box(cell, VIA3, x, ty)
 
-        # lead each terminal up to its track
+        # lead each terminal up to its track, through a via stack to a raised line
         for net, px, py, level in row["pins"]:
             py += y
             ty = track_y[(index, net)]
             strap, via, half = (METAL2, VIA2, 0.1) if level == "m2" else (METAL4, VIA3, 0.15)
             rect(cell, strap, px - half, min(py, ty - 0.145), px + half, max(py + 0.3, ty + 0.145))
             via_box(cell, via, px, ty)
-        for net, (low, high) in intervals.items():
+            if (index, net) in plan["raised"]:
+                rect(cell, METAL3, px - 0.2, ty - 0.2, px + 0.2, ty + 0.2)
+                via_box(cell, VIA3, px, ty)
+                rect(cell, METAL4, px - 0.2, ty - 0.2, px + 0.2, ty + 0.2)
+                via_box(cell, VIA4, px, ty)
+        for (row_index, net), (low, high) in track_extent.items():
+            if row_index != index:
+                continue
             ty = track_y[(index, net)]
-            rect(cell, METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
+            raised = (index, net) in plan["raised"]
+            rect(cell, METAL5 if raised else METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
             if net in spine_x:
-                via_box(cell, VIA3, spine_x[net], ty)
-        y = channel + 0.3 + count * TRACK_PITCH + 0.8
+                via_box(cell, VIA4 if raised else VIA3, spine_x[net], ty)
+            if net == "VSS" and row["kind"] == "tile":
+                for pair in range(5):
+                    via_box(cell, VIA3, left + pair * pitch, ty)
 
     # draw the spines on Metal4
     for net, x in spine_x.items():
-        ys = [track_y[(index, net)] for index in spans[net]["rows"]] + (shield_y if net == "VSS" else [])
+        ys = [track_y[(index, net)] for index in spans[net]]
+        if net == "VSS":
+            ys += [ty for _, ty in plan["shields"]]
         rect(cell, METAL4, x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
+    tile_vss = [track_y[(index, "VSS")] for index in range(first_tile, len(rows))]
+    tile_vss += [ty for index, ty in plan["shields"] if index >= first_tile]
+    for pair in range(5):
+        x = left + pair * pitch
+        rect(cell, METAL4, x - 0.15, min(tile_vss) - 0.3, x + 0.15, max(tile_vss) + 0.3)
 
     # label the ports on their spines, or else on their tracks
     for net in PORTS:
-        index = min(spans[net]["rows"])
+        index = min(spans[net])
         ty = track_y[(index, net)]
         if net in spine_x:
             x, layer = spine_x[net], METAL4
         else:
-            x, layer = track_extent[(index, net)][0] + 0.3, METAL3
+            x = track_extent[(index, net)][0] + 0.3
+            layer = METAL5 if (index, net) in plan["raised"] else METAL3
         rect(cell, (layer[0], PIN_PURPOSE), x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
         cell.add(gdstk.Label(net, (x, ty), layer=layer[0], texttype=TEXT_PURPOSE))
-    return cell
 
 
 def main(target):
     devices = flatten()
-    mos = [d for d in devices if d["kind"] in ("nmos", "pmos")]
-    inputs = [d for d in mos if d["name"].endswith((".xma", ".xmb"))]
-    floor = Floor()
-
-    def block(prefix):
-        return [d for d in devices if d["name"].startswith(prefix)]
-
-    def draw(device):
-        if device["kind"] == "cmim":
-            return cmim(device)
-        if device["kind"] == "rppd":
-            return rppd(device) if device["l"] < 10 else rppd_across(device)
-        return mos_device(device)
-
-    # place the amplifier capacitors, the amplifier and the bias
-    floor.fill([draw(d) for d in block("xamp") if d["kind"] == "cmim" or d["name"] == "xamp.xrzero"])
-    floor.fill([draw(d) for d in block("xamp") + block("xbias")
-                if d["kind"] in ("nmos", "pmos") or d["name"] in ("xamp.xrtop", "xamp.xrbottom")])
-
-    def switches(pair):
-        return [mos_device(d) for d in mos if d["name"].startswith(f"xpair{pair}.") and d not in inputs]
-
-    def driver(pair):
-        parts = []
-        for stage in DRIVER_ORDER:
-            parts.extend(draw(d) for d in reversed(block(f"xdriver{pair}.{stage}.")))
-        return parts
-
-    # place each pair's switches in a row beside its driver, around the input array
-    # Every pair then has the same short route from its driver outputs to its switches, so the
-    # ramps of the four pairs carry the same wiring. Pairs 1 and 0 sit below the array and
-    # pairs 2 and 3 above it.
-    for pair in (1, 0):
-        floor.add_row(driver(pair))
-        floor.add_row(switches(pair))
-    floor.add_row(input_array(inputs, flipped=False))
-    floor.add_row(input_array(inputs, flipped=True))
-    for pair in (2, 3):
-        floor.add_row(switches(pair))
-        floor.add_row(driver(pair))
-
+    cell, count = build(devices)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(build(floor))
+    library.add(cell)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
-    print(f"wrote {target}: {len(mos)} transistors, {len(floor.rows)} rows")
+    transistors = sum(d["kind"] in ("nmos", "pmos") for d in devices)
+    print(f"wrote {target}: {transistors} transistors, {count} rows")
 
 
 if __name__ == "__main__":

@@ -2,11 +2,11 @@
 
 * bias from IB
 .subckt rota_buffer_bias VDD VSS IB VBP VBN_DRIVER VBP_DRIVER
-* IB diode, 2 uA, gm/ID about 14 at slow_cold, sets the IB pin near an NMOS VGS
+* IB diode, 2 uA, gm/ID about 15 to 18, sets the IB pin near an NMOS VGS
 xmn_ib IB IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * copy into the PMOS diode, 2 uA
 xmn_copy VBP IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-* PMOS diode, 1 uA/um at L = 2 um, gm/ID about 10, Vdsat near 0.15 V
+* PMOS diode, 1 uA/um at L = 2 um, gm/ID about 8 to 10, Vdsat near 0.15 V
 xmp_diode VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * driver bias, 1 uA each way, at the densities of the diodes above
@@ -122,10 +122,11 @@ xmtail3 tail VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 xmsteer source TAILN tail VDD sg13_lv_pmos w=2u l=0.25u ng=1
 xmdump VSS TAILP tail VDD sg13_lv_pmos w=2u l=0.25u ng=1
 
-* input pair, 60 um2 each, 50 nA/um, gm/ID about 28 to 33 (weak inversion)
+* input pair, 80 um2 each, gm/ID about 22 to 34 (fast_hot to slow_cold, weak inversion)
+* The area sets the offset step between pairs, about 0.35 mV sigma at the input.
 * Each bulk is tied to the common source to save headroom at slow_cold.
-xma pda gatea source source sg13_lv_pmos w=60u l=1u ng=6
-xmb pdb gateb source source sg13_lv_pmos w=60u l=1u ng=6
+xma pda gatea source source sg13_lv_pmos w=80u l=1u ng=8
+xmb pdb gateb source source sg13_lv_pmos w=80u l=1u ng=8
 
 * gate and source switches
 xmina gatea GIN FB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -151,12 +152,19 @@ xmdumpb VSS GDN pdb pdb sg13_lv_pmos w=2.5u l=0.75u ng=1
 
 * shared load, second stage and divider
 .subckt rota_buffer_amp VDD VSS VBP DA DB OUT FB
-* mirror load, 3 uA each side, 0.25 uA/um at L = 1 um, low enough for the drain switches
-xmla DA DA VSS VSS sg13_lv_nmos w=12u l=1u ng=2
-xmlb DB DA VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+* mirror load, 3 uA each side, gm/ID about 23 to 36, over rppd of about 15 k
+* The load does not rotate, so its flicker stays after rotation. The resistor divides the
+* load's flicker and offset currents by gm*R + 1, 2.2 to 2.8, and the wide device keeps
+* its VGS low, so that DA stays where the drain switches saturate (45 mV across R).
+xmla DA DA SLA VSS sg13_lv_nmos w=36u l=1.25u ng=4
+xrla SLA VSS VSS rppd w=0.5u l=28.75u
+xmlb DB DA SLB VSS sg13_lv_nmos w=36u l=1.25u ng=4
+xrlb SLB VSS VSS rppd w=0.5u l=28.75u
 
-* second stage, 40 uA at the density of the load
-xm2 OUT DB VSS VSS sg13_lv_nmos w=144u l=1u ng=24
+* second stage, 40 uA
+* Its density is set so that its VGS equals the load's VGS plus the drop on the resistor,
+* and DB sits within 8 mV of DA at every corner.
+xm2 OUT DB VSS VSS sg13_lv_nmos w=72u l=1u ng=12
 * PMOS source load, 40 uA, 20 copies of the bias diode
 xmp2 OUT VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=20
 

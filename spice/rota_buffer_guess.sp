@@ -6,8 +6,8 @@
 * held. Analog levels follow the temperature and the supply as the core's do. Names are those
 * of the schematic under an instance named xbuffer, which signoff maps onto the extracted
 * netlist.
-.nodeset v(xbuffer.fb)=0.3 v(xbuffer.da)={0.013*vdd+0.214-1.322e-3*dtemp-0.65e-6*dtemp*dtemp}
-+ v(xbuffer.db)={0.015*vdd+0.193-1.422e-3*dtemp-0.80e-6*dtemp*dtemp} v(xbuffer.xamp.miller)={0.015*vdd+0.193-1.422e-3*dtemp-0.80e-6*dtemp*dtemp}
+.nodeset v(xbuffer.fb)=0.3 v(xbuffer.da)={0.013*vdd+0.221-1.430e-3*dtemp-0.65e-6*dtemp*dtemp}
++ v(xbuffer.db)={0.015*vdd+0.221-1.376e-3*dtemp-0.80e-6*dtemp*dtemp} v(xbuffer.xamp.miller)={0.015*vdd+0.221-1.376e-3*dtemp-0.80e-6*dtemp*dtemp}
 + v(xbuffer.vbp)={0.967*vdd-0.528+0.789e-3*dtemp+2.26e-6*dtemp*dtemp} v(xbuffer.vbn_driver)={0.021*vdd+0.296-0.862e-3*dtemp-0.24e-6*dtemp*dtemp}
 + v(xbuffer.vbp_driver)={0.934*vdd-0.501+0.719e-3*dtemp+2.24e-6*dtemp*dtemp} v(xbuffer.xpair0.source)={0.017*vdd+0.615-1.443e-3*dtemp-2.32e-6*dtemp*dtemp}
 + v(xbuffer.xpair0.tail)={0.070*vdd+0.609-1.164e-3*dtemp-1.60e-6*dtemp*dtemp} v(xbuffer.xpair0.pda)={0.018*vdd+0.479-1.084e-3*dtemp-2.77e-6*dtemp*dtemp}

@@ -1,6 +1,6 @@
 # rota characterisation
 
-rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. Each was run on the current design, with R4 of the core at 20.4 k and the buffer's drain switches of 2.5 um by 0.75 um in the shielded layout, except the comparison of R4 near the end, which was made with the buffer as drawn before.
+rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. The start-up over mismatch and the corner crossings were run on the current design, with R4 of the core at 20.4 k and its rest copy at 53.4 um, and the buffer with its degenerated mirror load, 80 um2 input devices and one tile per pair in the layout. The temperature runs and the comparison of R4 near the end were made with the buffer as drawn before, with the bare mirror load.
 
 ## How the runs are made
 
@@ -34,14 +34,14 @@ Every one of the 48 samples started and settled to within 1% of its final VOUT. 
 
 Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=8`.
 
-| Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | Buffer loop phase margin | Settle time | Supply current |
-| --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_high | 72.8 deg | 45.1 dB | 601.5 mV | 81.3 deg | 15.82 us | 130.4 uA |
-| fast_hot_low | 55.8 deg | 41.6 dB | 595.3 mV | 77.9 deg | 8.47 us | 152.8 uA |
-| slow_best_passives | 57.5 deg | 43.2 dB | 597.7 mV | 74.8 deg | 12.18 us | 148.0 uA |
-| fast_worst_passives | 67.6 deg | 43.8 dB | 602.4 mV | 81.0 deg | 13.32 us | 133.5 uA |
+| Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | VA | NREF | NREST | Buffer loop phase margin | Settle time | Supply current |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold_high | 72.8 deg | 45.8 dB | 602.3 mV | 740.4 mV | 529.8 mV | 527.8 mV | 75.6 deg | 15.81 us | 130.4 uA |
+| fast_hot_low | 55.8 deg | 43.7 dB | 599.4 mV | 559.3 mV | 526.6 mV | 516.6 mV | 73.2 deg | 8.43 us | 152.8 uA |
+| slow_best_passives | 57.5 deg | 42.6 dB | 598.7 mV | 733.5 mV | 526.5 mV | 524.2 mV | 68.0 deg | 12.19 us | 148.0 uA |
+| fast_worst_passives | 67.6 deg | 46.1 dB | 605.9 mV | 570.0 mV | 532.8 mV | 522.0 mV | 77.0 deg | 13.29 us | 133.5 uA |
 
-Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, and the worst supply rejection is 41.6 dB at fast_hot_low against 40 dB. With the buffer as drawn before, the same target gave 41.5 dB there and buffer loop margins within 1 deg of these. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
+Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, the buffer loop more than 60 deg, and the worst supply rejection is 42.6 dB at slow_best_passives against 40 dB. VA, NREF and NREST are the operating point of the psrr bench. NREST, the drain of the rest copy, sits within 10 mV of NREF and 43 mV below VA at fast_hot_low, where it sat above VA before R4's copy was resized with R4. The table comes from `make crossings JOBS=4`. With the buffer as drawn before and the rest copy at 86.3 um, the same target gave 41.6 dB at fast_hot_low and buffer loop margins of 74.8 to 81.3 deg. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
 
 ### VOUT line test
 
@@ -49,10 +49,11 @@ The same target then runs psrr at slow_cold and slow_cold_high, which differ onl
 
 | Source of the figure | VOUT at 1.08 V | VOUT at 1.32 V | Change |
 | --- | --- | --- | --- |
-| psrr operating point at -40 C (slow_cold, slow_cold_high) | 600.97 mV | 601.52 mV | 0.55 mV |
-| tempco sweeps at slow_cold, point at -40 C | 600.96 mV | 601.51 mV | 0.55 mV |
+| psrr operating point at -40 C (slow_cold, slow_cold_high) | 601.88 mV | 602.31 mV | 0.43 mV |
+| psrr operating point at -40 C, buffer as drawn before | 600.97 mV | 601.52 mV | 0.55 mV |
+| tempco sweeps at slow_cold, point at -40 C, buffer as drawn before | 600.96 mV | 601.51 mV | 0.55 mV |
 
-Both lines agree, so the line sensitivity at slow_cold is about 2.3 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench now sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
+The current design moves VOUT by 0.43 mV over the supply range at -40 C, about 1.8 mV/V. With the buffer as drawn before, the psrr operating points and the tempco sweeps agreed at 2.3 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench now sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
 
 ## Temperature coefficient at nine points
 

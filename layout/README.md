@@ -1,47 +1,42 @@
 # rota_buffer layout
 
-The buffer is drawn by layout/rota_buffer.py, a gdstk script that writes build/layout/rota_buffer.gds. Every transistor, rppd resistor and MIM capacitor is drawn by the script itself, after the kit's own cells, and each net is wired on tracks that the script assigns. The cell measures 274.9 um by 251.4 um (69,113 um2).
+The buffer is drawn by layout/rota_buffer.py, a gdstk script that writes build/layout/rota_buffer.gds. Every transistor, rppd resistor and MIM capacitor is drawn by the script itself, after the kit's own cells, and each net is wired on tracks that the script assigns. The cell measures 301.7 um by 187.2 um (56,487 um2).
 
 ![rota_buffer](../doc/rota_buffer_layout.png)
 
 ## Floorplan
 
-The cell is built of rows, each with a routing channel above it. From the bottom up, the rows hold the following parts.
+Each pair has a tile of its own, which holds its input devices, its switches and its driver. The four tiles stand side by side above the amplifier, and tiles 1 to 3 are copies of tile 0 moved by one tile pitch (72.2 um), so every pair net of one pair has exactly the same shapes and neighbours as that of another. From the bottom up, the cell holds the following rows.
 
 | Row | Contents |
 | --- | --- |
 | 1 | Miller capacitor, divider capacitors and the zero resistor |
-| 2, 3 | Mirror load, second stage and its PMOS load, the divider resistors laid along the row, and the bias block |
-| 4 | Driver of pair 1 |
-| 5 | Tail, steering, gate, rest and drain switches of pair 1 |
-| 6 | Driver of pair 0 |
-| 7 | Switches of pair 0 |
-| 8, 9 | Input array of the four pairs |
-| 10 | Switches of pair 2 |
-| 11 | Driver of pair 2 |
-| 12 | Switches of pair 3 |
-| 13 | Driver of pair 3 |
+| 2, 3 | Mirror load with its two degeneration resistors, second stage and its PMOS load, the divider resistors and the bias block |
+| 4 | In each tile, the pair's input strips with a dummy at each end, and its gate and source rest switches |
+| 5 | In each tile, the tail, steering and drain switches, the B side mirrored about the same axis as the input strips |
+| 6 to 10 | In each tile, the pair's driver, its load and dump ramps mirrored on either side of the sense inverter |
 
-Each pair's switches sit in a row of their own next to the row of their driver, and every driver row has the same order, with its output stages on the left above or below the switches. The route from a driver's outputs to its switches is therefore the same for all four pairs, and it crosses one row only. This matters most for the load and dump ramps (gl and gd), whose rising edges must match between the outgoing and the incoming pair during the crossfade. In a driver row the load ramp sits beside the sense inverter on its output and each NAND beside its ramp, so that the two ramps of a driver carry about the same wiring.
-
-The input array holds the eight input devices of the four pairs as strips of six fingers, three of xma and three of xmb. The lower row places pairs 0, 1, 2 and 3 from the left, and the upper row places them in reverse, with each strip mirrored. Each pair's A and B devices therefore share a centroid, and the four pairs share the centre of the array. Each strip has its own NWell, tied to its pair's common source, because the input devices have their bulks on that node. A dummy strip with every terminal on the common source sits at each end of both rows.
+The A and B input devices of a pair are split into two strips of eight fingers each, the second strip a mirror of the first, so that each side of the pair has half its fingers in each strip and both sides share a centroid. The driver is two rows away from the input strips, with the switch row between them. The load and dump ramps of a driver carry the same drawn length, and so do the two drains and the two gates of a pair: the script routes, pads the shorter net of each couple and routes again until they agree within 0.5 um.
 
 ## Wiring
 
-Every terminal is led straight up on Metal2 (Metal4 for the capacitor plates) into the channel above its row, where its net has a Metal3 track. A net that reaches more than one row also has a vertical Metal4 spine, placed where it adds the least track and clear of other spines and of the capacitor straps. Every port is labelled in the top cell, on its spine or, for a net on one channel only, on its track.
+Every terminal is led straight up on Metal2 (Metal4 for the capacitor plates) into the channel above its row, where its net has a Metal3 track. A net that reaches more than one row also has a vertical Metal4 spine. The spines of the nets that every tile shares (supplies, bias, DA, DB, FB, INP, VREST) run in a column on the left of the cell, and a VSS spine runs up every tile boundary, between the gate lines of neighbouring pairs. Every port is labelled in the top cell, on its spine or, for a net on one channel only, on its track.
 
 The nets fall into classes, and the wiring keeps the classes apart, because the pair and driver nets swing at every hand-over and any charge that they couple into the first stage moves the output.
 
 | Class | Nets |
 | --- | --- |
 | Supply | VDD, VSS |
-| Quiet | DA, DB, FB, INP, OUT and the Miller node |
-| Bias | VREST, VBP, IB |
+| Drain | The drains of the input pairs |
+| Ramp | The load and dump ramps (gl, gd) |
 | Gate | The gates of the input pairs |
-| Pair 0 to 3 | The common source, tail and drains of one pair |
-| Driver | Every other net, including the driver bias lines and EN0 to EN3 |
+| Source | The common source and tail of each pair |
+| Quiet | DA, DB, FB, INP, OUT, the Miller node and the two load degeneration nodes |
+| Bias | VREST, VBP, IB |
+| Driver bias | The driver bias lines |
+| Driver | Every other net, including EN0 to EN3 |
 
-In each channel the tracks are packed class by class, and a Metal3 track on VSS runs across the whole channel between two classes. Nets of one class whose extents do not meet share a track. A spine keeps 0.7 um from a spine of its own class and 3 um from a spine of another class (supplies excepted). The shield tracks join the VSS spine, which runs through every channel.
+In each channel the tracks are packed class by class, and a Metal3 track on VSS runs across the whole channel between two classes. Nets of one class whose extents do not meet share a track. A spine keeps 0.7 um from a spine of its own class and 3 um from a spine of another class (supplies excepted).
 
 Each PMOS strip has its own NWell with a tap on its left end, and each NMOS strip has a substrate tap on its left end. A strip longer than 15 um also gets a tap row along its lower edge, to keep every diffusion within 20 um of a tie.
 
@@ -56,20 +51,22 @@ The sizes are held in the table SUBCIRCUITS at the top of layout/rota_buffer.py,
 | `make layout` | Writes build/layout/rota_buffer.gds |
 | `signoff run signoff/rota_buffer.toml --only drc,lvs,pex` | Kit DRC, LVS and extraction of the drawn cell |
 | `make layout-rules` | Runs layout/rules.py on the drawn cell (LU.b and the wide-metal spacing) |
+| `make layout-wiring` | Runs layout/wiring.py on the netlist of the last rota_buffer sign-off run and holds the wiring of each pair net class within 5% |
 | `make layout-picture` | Redraws doc/rota_buffer_layout.png with KLayout ($PYTHON_EXE) |
 
 ## Results
 
-These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex` and `make layout-rules` on the drawn cell.
+These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex`, `make layout-wiring` and `make layout-rules` on the drawn cell.
 
 | Check | Result |
 | --- | --- |
 | DRC, kit deck | 0 errors (density and antenna rules not run) |
-| LVS | 313 devices and 10 ports match |
-| Area | 69,113 um2 |
-| Wiring capacitance, extracted | 3,169 fF in total, of which 1,591 fF on VSS and 583 fF on VDD |
-| Wiring of the load and dump ramps, extracted | gl0 to gl3 23.9 to 25.5 fF, gd0 to gd3 21.3 to 24.4 fF |
-| LU.b, own script | Farthest N+ from a substrate tie 6.6 um (limit 20 um) |
+| LVS | 317 devices match, circuits match uniquely |
+| Area | 56,487 um2 |
+| Wiring capacitance, extracted | 3,455 fF in total, of which 2,228 fF on VSS and 537 fF on VDD |
+| Wiring of each pair, extracted | Gate A 37.96 to 38.05 fF, gate B 34.24 to 34.35 fF, source 51.78 to 52.00 fF, tail 14.77 fF, drain A 21.55 to 21.58 fF, drain B 19.04 to 19.06 fF, within 0.42% of each other in every class |
+| Wiring of the load and dump ramps, extracted | gl0 to gl3 26.13 fF, gd0 to gd3 25.38 fF |
+| LU.b, own script | Farthest N+ from a substrate tie 8.0 um (limit 20 um) |
 | Wide-metal spacing, own script | No violation |
 
 ## Own rule script
@@ -89,3 +86,11 @@ The wide parts of a line are found by shrinking and regrowing it by half the wid
     python3 layout/rules.py build/layout/rota_buffer.gds
 
 The tests in tests/test_rules.py write their own small GDS cases.
+
+## Pair wiring script
+
+layout/wiring.py reads a flat extracted netlist and adds up the capacitors on each net, a coupling capacitor counting on both of its nets. For each class of pair net (gate A, gate B, source, tail, drain A, drain B, load ramp, dump ramp) it prints the four pairs' wiring and the spread, the largest over the smallest less one. It exits with 1 when a spread exceeds 5%, and with 2 when the netlist is missing, holds an unreadable line or no capacitor, or a pair net carries none.
+
+    python3 layout/wiring.py build/signoff/rota_buffer/netlists/rota_buffer.spice
+
+The tests in tests/test_wiring.py change one line of tests/cases/wiring/balanced.spice at a time.
