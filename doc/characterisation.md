@@ -24,11 +24,11 @@ Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V
 
 | Corner | Worst settle time | Sample | Worst supply current | Sample |
 | --- | --- | --- | --- | --- |
-| tt | 12.41 us | 7 | 144.6 uA | 7 |
-| slow_cold | 15.66 us | 7 | 128.0 uA | 7 |
-| fast_hot | 9.44 us | 10 | 163.0 uA | 7 |
+| tt | 12.38 us | 7 | 144.2 uA | 7 |
+| slow_cold | 15.70 us | 7 | 127.4 uA | 7 |
+| fast_hot | 9.44 us | 10 | 162.7 uA | 7 |
 
-Every one of the 48 samples started and settled to within 1% of its final VOUT. The settle times range from 7.34 to 15.66 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 119.0 to 163.0 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The two earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 uA at fast_hot), so no start-up change was needed. Their sample numbers differ from these, because a new layout redraws the mismatch of every sample.
+Every run of the 16 draws at each of three corners started and settled to within 1% of its final VOUT. The settle times range from 7.28 to 15.70 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 119.7 to 162.7 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 and 163.0 uA at fast_hot), so no start-up change was needed.
 
 ## Corner crossings
 
