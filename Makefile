@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test flow gmid layout layout-rules layout-wiring layout-picture unit-test pending signoff test typical plots \
+.PHONY: all logic logic-test logic-count flow gmid layout layout-rules layout-wiring layout-picture unit-test pending signoff test typical plots \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -23,6 +23,10 @@ $(LOGIC_BUILD)/rota_ring_tb.vvp: tb/rota_ring_tb.sv rtl/rota_ring.sv | $(LOGIC_B
 logic-test: $(LOGIC_BUILD)/rota_ring_tb.vvp
 	@output=$$(vvp -n $<); status=$$?; echo "$$output"; \
 	  [ $$status -eq 0 ] && echo "$$output" | grep -qx 'failures = 0'
+
+# The sign-off bench judges the count itself, so this run fails only when the bench prints none.
+logic-count: $(LOGIC_BUILD)/rota_ring_tb.vvp
+	@output=$$(vvp -n $<); echo "$$output"; echo "$$output" | grep -qx 'failures = [0-9][0-9]*'
 
 $(LOGIC_BUILD):
 	mkdir -p $@

@@ -102,7 +102,7 @@ SUBCIRCUITS = {
         ("xm2", "nmos", "OUT", "DB", "VSS", "VSS", 72, 1, 12),
         ("xmp2", "pmos", "OUT", "VBP", "VDD", "VDD", 40, 2, 20),
         ("xrzero", "rppd", "DB", "miller", "VSS", 0.5, 5.8),
-        ("xcmiller", "cmim", "miller", "OUT", 32, 32),
+        ("xcmiller", "cmim", "miller", "OUT", 44, 44),
         ("xrtop", "rppd", "OUT", "FB", "VSS", 0.5, 57.5),
         ("xrbottom", "rppd", "FB", "VSS", "VSS", 0.5, 57.5),
         ("xctop", "cmim", "OUT", "FB", 36, 36),

@@ -169,8 +169,10 @@ xm2 OUT DB VSS VSS sg13_lv_nmos w=72u l=1u ng=12
 xmp2 OUT VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=20
 
 * Miller compensation with its zero resistor
+* The capacitor is sized for the extracted buffer with two pairs on, and the slower loop also
+* takes less of the hand-over glitch to the output.
 xrzero DB miller VSS rppd w=0.5u l=5.8u
-xcmiller miller OUT cap_cmim w=32u l=32u
+xcmiller miller OUT cap_cmim w=44u l=44u
 
 * gain of 2, 10 uA, capacitors keep the ratio flat
 xrtop OUT FB VSS rppd w=0.5u l=57.5u

@@ -11,3 +11,5 @@ adjust_rc scales the values in the database by the ratio of the new factor to th
 ## Fix
 
 The report extracts once and calls adjust_rc for each corner without extracting again. The files then came out at 1.11 and 0.89 times the nominal values, checked on the first three nets.
+
+The scaling itself was dropped later, because no file of the PDK or of the flow's platform gives the factors. The report now reads one unscaled extraction at both corners, as the design note Flow: hold figure from a check on EN records.
