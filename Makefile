@@ -26,7 +26,7 @@ logic-test: $(LOGIC_BUILD)/rota_ring_tb.vvp
 
 # The sign-off bench judges the count itself, so this run fails only when the bench prints none.
 logic-count: $(LOGIC_BUILD)/rota_ring_tb.vvp
-	@output=$$(vvp -n $<); echo "$$output"; echo "$$output" | grep -qx 'failures = [0-9][0-9]*'
+	@output=$$(vvp -n $< +count); echo "$$output"; echo "$$output" | grep -qx 'failures = [0-9][0-9]*'
 
 $(LOGIC_BUILD):
 	mkdir -p $@

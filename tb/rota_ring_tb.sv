@@ -469,7 +469,8 @@ module rota_ring_tb;
     $display("failures = %0d", failures);
 
     // End with an error status on any failure, because vvp exits 0 after $finish
-    if (failures != 0) $fatal(1, "logic bench failed");
+    // The sign-off bench passes +count and judges the printed count itself.
+    if (failures != 0 && !$test$plusargs("count")) $fatal(1, "logic bench failed");
     $finish;
   end
 
