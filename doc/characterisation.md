@@ -1,6 +1,6 @@
 # rota characterisation
 
-rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. The start-up over mismatch and the corner crossings were run on the current design, with R4 of the core at 20.4 k and its rest copy at 53.4 um, and the buffer with its degenerated mirror load, 80 um2 input devices and one tile per pair in the layout. The temperature runs and the comparison of R4 near the end were made with the buffer as drawn before, with the bare mirror load.
+rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. The start-up over mismatch and the corner crossings were run on the current design, with R4 of the core at 20.4 k and its rest copy at 53.4 um, and the buffer with its degenerated mirror load, 80 um2 input devices, the Miller capacitor of 44 um by 44 um and one tile per pair in the layout. The temperature runs and the comparison of R4 near the end were made with the buffer as drawn before, with the bare mirror load.
 
 ## How the runs are made
 
@@ -24,11 +24,11 @@ Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V
 
 | Corner | Worst settle time | Sample | Worst supply current | Sample |
 | --- | --- | --- | --- | --- |
-| tt | 12.38 us | 7 | 144.2 uA | 7 |
-| slow_cold | 15.70 us | 7 | 127.4 uA | 7 |
-| fast_hot | 9.44 us | 10 | 162.7 uA | 7 |
+| tt | 12.43 us | 10 | 143.3 uA | 10 |
+| slow_cold | 15.72 us | 10 | 125.7 uA | 10 |
+| fast_hot | 9.44 us | 10 | 162.7 uA | 10 |
 
-Every run of the 16 draws at each of three corners started and settled to within 1% of its final VOUT. The settle times range from 7.28 to 15.70 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 119.7 to 162.7 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 and 163.0 uA at fast_hot), so no start-up change was needed.
+Every run of the 16 draws at each of three corners started and settled to within 1% of its final VOUT. The settle times range from 7.33 to 15.72 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 120.4 to 162.7 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 and 163.0 uA at fast_hot), so no start-up change was needed.
 
 ## Corner crossings
 
@@ -36,12 +36,12 @@ Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen
 
 | Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | VA | NREF | NREST | Buffer loop phase margin | Settle time | Supply current |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_high | 72.8 deg | 45.8 dB | 602.3 mV | 740.4 mV | 529.8 mV | 527.8 mV | 75.6 deg | 15.81 us | 130.4 uA |
-| fast_hot_low | 55.8 deg | 43.7 dB | 599.4 mV | 559.3 mV | 526.6 mV | 516.6 mV | 73.2 deg | 8.43 us | 152.8 uA |
-| slow_best_passives | 57.5 deg | 42.6 dB | 598.7 mV | 733.5 mV | 526.5 mV | 524.2 mV | 68.0 deg | 12.19 us | 148.0 uA |
-| fast_worst_passives | 67.6 deg | 46.1 dB | 605.9 mV | 570.0 mV | 532.8 mV | 522.0 mV | 77.0 deg | 13.29 us | 133.5 uA |
+| slow_cold_high | 72.8 deg | 45.8 dB | 602.3 mV | 740.4 mV | 529.8 mV | 527.8 mV | 85.9 deg | 15.88 us | 130.4 uA |
+| fast_hot_low | 55.8 deg | 43.7 dB | 599.4 mV | 559.3 mV | 526.6 mV | 516.6 mV | 81.9 deg | 8.53 us | 152.8 uA |
+| slow_best_passives | 57.5 deg | 42.6 dB | 598.7 mV | 733.5 mV | 526.5 mV | 524.2 mV | 80.1 deg | 12.20 us | 148.0 uA |
+| fast_worst_passives | 67.6 deg | 46.2 dB | 605.9 mV | 570.0 mV | 532.8 mV | 522.0 mV | 84.7 deg | 13.32 us | 133.5 uA |
 
-Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, the buffer loop more than 60 deg, and the worst supply rejection is 42.6 dB at slow_best_passives against 40 dB. VA, NREF and NREST are the operating point of the psrr bench. NREST, the drain of the rest copy, sits within 10 mV of NREF and 43 mV below VA at fast_hot_low, where it sat above VA before R4's copy was resized with R4. The table comes from `make crossings JOBS=4`. With the buffer as drawn before and the rest copy at 86.3 um, the same target gave 41.6 dB at fast_hot_low and buffer loop margins of 74.8 to 81.3 deg. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
+Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, the buffer loop more than 60 deg, and the worst supply rejection is 42.6 dB at slow_best_passives against 40 dB. VA, NREF and NREST are the operating point of the psrr bench. NREST, the drain of the rest copy, sits within 10 mV of NREF and 43 mV below VA at fast_hot_low, where it sat above VA before R4's copy was resized with R4. The table comes from `make crossings JOBS=3`. A run with the Miller capacitor at 32 um gave the same supply rejection and core loop margins, and buffer loop margins of 68.0 to 75.6 deg. With the buffer as drawn before and the rest copy at 86.3 um, the same target gave 41.6 dB at fast_hot_low and buffer loop margins of 74.8 to 81.3 deg. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
 
 ### VOUT line test
 

@@ -142,7 +142,7 @@ A pair whose noise exceeds the limit is faulty even when its VOUT passes. The no
 
 ## Logic timing
 
-The ring counter rota_ring is built from the kit's standard cells and routed with the stock OpenROAD flow (bench flow). The flow holds it to the constraints below. They are checked with the slow library (1.08 V, 125 C) and the fast library (1.32 V, -40 C), a 5% derate on cells and wires, and the extracted wires scaled 11% up at the slow corner and 11% down at the fast one.
+The ring counter rota_ring is built from the kit's standard cells and routed with the stock OpenROAD flow (bench flow). The flow holds it to the constraints below. They are checked with the slow library (1.08 V, 125 C) and the fast library (1.32 V, -40 C), a 5% derate on cells and wires, and the wires extracted once with the PDK's nominal rules and read unscaled at both corners.
 
 | Pin | Constraint | Value |
 | --- | --- | --- |
@@ -153,6 +153,7 @@ The ring counter rota_ring is built from the kit's standard cells and routed wit
 | RST_N | Change relative to CLK_ROT | Any time |
 | RST_N | Delay to the synchronizer's clear pins | 20 ns at most |
 | EN0 to EN3 | Settled before the next rising edge of CLK_ROT | 100 ns |
+| EN0 to EN3 | Hold | None. The buffer takes EN with no clock and starts a crossfade on each edge, so EN carries no hold check. |
 | EN0 to EN3 | Load | 10 fF (an sg13g2_buf_2 input and its wire) |
 
 You can change a test pin outside its window, because every count state decodes to exactly one pair. A freeze released near a rising edge can then leave either of the two neighbouring pairs on.

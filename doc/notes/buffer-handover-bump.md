@@ -18,8 +18,9 @@ Two parts add up. The offset steps between the pairs are the pairs' own threshol
 | Faster load ramp rise (starve device 2 um by 4 um) | not built | 11.79% at fast_hot | Breaks the hand-over tail |
 | Load 15 um by 1.25 um over 30 k, 60 um2 pairs | not run, 5.04, 6.28 mV | 9.41% | DA rose by 0.1 V and the load switches left saturation in mid-crossfade, as the design note Buffer: load switches lose saturation over a degenerated load records |
 | Load 36 um by 1.25 um over 15 k, 60 um2 pairs | not built | 9.58% | Kept as the base of the next attempt |
-| Load 36 um by 1.25 um over 15 k, 80 um2 pairs, as now | 4.81, 4.58, 5.54 mV | 9.71% | Met against 6 mV, above 4.5 mV at tt and fast_hot |
+| Load 36 um by 1.25 um over 15 k, 80 um2 pairs, Miller capacitor 32 um by 32 um | 4.81, 4.58, 5.54 mV | 9.71% | Met against 6 mV, above 4.5 mV at tt and fast_hot |
+| The same with the Miller capacitor 44 um by 44 um, as now | 3.20, 3.31, 3.96 mV | 9.70% | Met, within 4.5 mV at every corner |
 
 ## Fix
 
-The design keeps the wide load over 15 k and 80 um2 pairs. Over the 16 draws at each of three corners the level spread is at most 2.86 mV (slow_cold, draw 5), and the hand-overs reach at most 1.6 mV above the highest level (slow_cold, draw 1) and 2.0 mV below the lowest (fast_hot, draw 12). The ripple row is met with 0.46 mV of margin at fast_hot, but the 4.5 mV aimed at is not reached at tt and fast_hot. A further cut needs the systematic swing at fast_hot removed, which comes from the hand-over itself and not from mismatch, or a switch split that does not widen the hand-over tail, which is already at 9.71% of its 10% at fast_hot.
+The design keeps the wide load over 15 k, 80 um2 pairs and a Miller capacitor of 44 um by 44 um. The systematic swing at fast_hot fell with the capacitor, from 2.67 mV at 32 um to 2.28, 1.95 and 1.69 mV at 36, 40 and 44 um (rotate, fast_hot, nominal devices, buffer extracted), because the slower loop takes less of the hand-over's current glitch to the output. The same change took the overshoot of the extracted buffer with two pairs on from 23.4% to 3.9% at slow_cold. Over the 16 draws at each of three corners the worst ripple is 3.96 mV (fast_hot, draw 14), the level spread is at most 2.90 mV (fast_hot, draw 2), and the hand-overs reach at most 1.13 mV above the highest level (fast_hot, draw 9) and 1.54 mV below the lowest (slow_cold, draw 12). These figures come from the CI run that the README names.
