@@ -182,8 +182,9 @@ Review of the first circuit
        switches are now 2.5 um by 0.75 um, which halves the split error
        while the pair stays saturated at fast_hot, phase 2 starts earlier,
        and the layout shields the quiet nets and gives every ramp equal
-       wiring. The worst sample fell from 6.82 mV (4 of 48 above 6 mV) to
-       6.51 mV (1 of 48). Not fixed in full.
+       wiring. The worst draw fell from 6.82 mV (4 runs of the 16 draws at
+       each of three corners above 6 mV) to 6.51 mV (1 run). Not fixed in
+       full then, and fixed later as case T1 records.
      - Row ripple, judged on the extracted buffer over 16 samples at every
        corner, and row handover_tail, which bounds the switch size. The
        ripple row stays on the open list with its figures and attempts.
@@ -260,20 +261,20 @@ the measured reference and the extracted runs, and found T1 to T10.
      - Larger drain switches at the same W/L, a slower dump ramp fall and a
        faster load ramp rise each broke the hand-over tail on the schematic.
        The degenerated mirror load and 80 um2 input devices took the worst
-       ripple to 4.81, 4.58 and 5.54 mV at tt, slow_cold and fast_hot. At
-       fast_hot 2.67 mV of it comes with nominal devices. Not fixed in
-       full against the 4.5 mV budget.
+       ripple to 5.54 mV, of which 2.67 mV at fast_hot came with nominal
+       devices. A Miller capacitor of 44 um by 44 um instead of 32 um cut
+       that swing to 1.69 mV, and the worst ripple is now 3.20, 3.31 and
+       3.96 mV at tt, slow_cold and fast_hot, within the 4.5 mV budget.
      - Row ripple on the extracted buffer, 16 draws at each of three
-       corners. The budget miss stays on the open list, and the attempts
-       are in the design note Buffer: hand-over bump and offset steps in
-       the ripple.
+       corners. The attempts are in the design note Buffer: hand-over bump
+       and offset steps in the ripple.
    * - T2
      - The bare mirror load carried more flicker than the input pair, so
        rotation could cut the buffer's flicker by only 1.6 to 2.1 dB.
      - Each side of the load is 36 um by 1.25 um over 15 k of rppd, and the
        second stage is 72 um by 1 um so that DB tracks DA. The static parts
-       keep at most 12.4% of the flicker power over 10 to 40 Hz (fast_hot,
-       schematic).
+       keep 11.0, 9.1 and 12.4% of the flicker power over 10 to 40 Hz at
+       tt, slow_cold and fast_hot (model bench, buffer extracted).
      - Rows flicker_reduction and buffer_loop_pm at every corner, with the
        static share printed by the model bench. The candidates are in the
        design note Model: flicker reduction held by the mirror load.
@@ -281,7 +282,7 @@ the measured reference and the extracted runs, and found T1 to T10.
      - The load's offset, 3 mV sigma at VOUT, overran its share of the
        output error.
      - The degeneration divides the load's offset current by 2.2 to 2.8.
-     - Row vout over 16 draws at each of three corners: 587.7 to 614.3 mV.
+     - Row vout over 16 draws at each of three corners: 589.7 to 611.1 mV.
    * - T4
      - The rest copy of R4 was not resized with R4, so NREST sat above VA at
        fast_hot_low.
@@ -347,7 +348,8 @@ gain, an input sweep, a temperature sweep and the output offset, and it ran
 buffer_step, handover, psrr and noise benches ran for both loads, and
 startup_frozen for the new one only. No extracted netlist was simulated in
 the review. Its fault L1 led to the load as now (36 um by 1.25 um over 15 k,
-second stage 72 um by 1 um), whose figures are given in the answers.
+second stage 72 um by 1 um), and its concern L6 to a Miller capacitor of 44 um
+by 44 um. The answers give the figures of the design as now.
 
 .. list-table::
    :header-rows: 1
@@ -386,26 +388,32 @@ second stage 72 um by 1 um), whose figures are given in the answers.
      - The systematic offset at VOUT fell from -3.61 to -0.04 mV at fast_hot
        and the random offset from 3.63 to 1.96 mV sigma.
      - As now, the systematic offset is 0.11, -0.03 and 0.69 mV at tt,
-       slow_cold and fast_hot.
-     - Row vout.
+       slow_cold and fast_hot, and it drifts by 0.6 mV at most over
+       temperature. The bare load's drift had offset the core's, so the
+       tempco row now shows the core's own drift (59.89 ppm/C at slow_cold
+       and 1.32 V, 33.44 ppm/C before), as the design note Core: temperature
+       coefficient once the buffer's offset stops drifting records.
+     - Rows vout and tempco.
    * - L5
      - The frozen phase margin fell from 78.5 to 70.2 deg, and the Miller
        zero stays in the left half-plane.
-     - As now, 72.3 to 74.1 deg at the three corners and at least 68.0 deg
+     - As now, 82.5 to 83.5 deg at the three corners and at least 80.1 deg
        at the crossings.
      - Row buffer_loop_pm and the crossings run.
    * - L6
      - The two-pair step overshoot rose from 4.7 to 17.6% at slow_cold.
        Concern.
-     - As now, 12.9, 14.7 and 9.8% on the schematic at tt, slow_cold and
+     - With the Miller capacitor of 32 um the extracted buffer with two
+       pairs on overshot by 23.4% at slow_cold, above the own row's 20%.
+       With 44 um it overshoots by 3.9, 3.9 and 3.0% at tt, slow_cold and
        fast_hot.
      - Row buffer_step_overshoot on the extracted buffer.
    * - L7
      - The hand-over spike grew from 0.46 to 0.57 mV at slow_cold and from
        0.61 to 0.85 mV at fast_hot, and settling within 50 uV takes 345 ns
        at worst.
-     - As now, 0.65, 0.55 and 1.13 mV at tt, slow_cold and fast_hot in
-       the handover_tail bench on the schematic.
+     - As now, 0.55, 0.68 and 0.77 mV at tt, slow_cold and fast_hot on the
+       extracted buffer.
      - Row handover_spike on the extracted buffer.
    * - L8
      - The new resistors add thermal and flicker noise, and the output
@@ -420,7 +428,11 @@ second stage 72 um by 1 um), whose figures are given in the answers.
    * - L10
      - PSRR from VDD was 44.4, 42.8 and 47.3 dB. Rejection from VSS was not
        run, and the resistor bodies sit on VSS.
-     - None needed.
+     - As now, 44.21, 42.92 and 47.33 dB. The degenerated diode lets DA
+       follow the supply dependence of the bias line, which the bare load
+       balanced against DB, so slow_cold lost 0.7 dB. Not fixed. The design
+       note Buffer: supply rejection at slow_cold with a degenerated load
+       gives the attempts, and the figure is on the open list.
      - Row psrr at every corner and at the crossings.
    * - L11
      - The degenerated diode has one solution for each current, so no
@@ -430,5 +442,5 @@ second stage 72 um by 1 um), whose figures are given in the answers.
    * - L12
      - At tt the load kept 6.9% of the pair's flicker power.
      - As now, the static parts keep 9.1 to 12.4% of the buffer's flicker
-       power on the schematic.
+       power on the extracted buffer.
      - Row flicker_reduction and the static share of the model bench.

@@ -18,7 +18,7 @@ Rotation does one of three things to a device of the buffer, and the model treat
 | --- | --- | --- | --- |
 | Windowed and reset | Input devices (xma, xmb), drain switches (xmloada, xmloadb, xmdumpa, xmdumpb on gl and gd), gate switches (xmina, xminb, xmresta, xmrestb), source rest switch (xmrestcs) and dummies on the common source | Each device is on for T_on of every T and rests at zero gate-source voltage with its pair, so its traps empty at rest | Trap model with the rest speedup, n paths |
 | Windowed only | Tail sources (xmtail1 to xmtail3), steering switch (xmsteer) and tail dump (xmdump) | The tail is always biased and its current is dumped while its pair rests, so it reaches the output only during T_on and its traps keep their on-time rates | Trap model with no reset, n paths. At low frequency this is 10 log n below the frozen level. |
-| Static | Mirror load, second stage and its load, Miller zero resistor, bias, drivers, divider, and the tie cells of the bench | Nothing | Unchanged |
+| Static | Mirror load with its degeneration resistors, second stage and its load, Miller zero resistor, bias, drivers, divider, and the tie cells of the bench | Nothing | Unchanged |
 
 White noise does not change in any group, because one path is always on. The buffer's input-referred flicker while rotating is the sum of the three groups, and the output adds the core's part at VREF, all times the buffer's gain squared.
 
@@ -82,38 +82,39 @@ model_agreement compares the frozen model with ngspice's .noise of the whole IP 
 
 ## Results
 
-Bench model, run alone with `signoff sim` at tt, slow_cold and fast_hot on nominal devices. The buffer was extracted from its layout, and the start-up, the core and the core amplifier came from their schematics. The buffer's schematic was that of commit 57262cd, with the mirror load of 12 um by 1 um a side and the drain switches of 2.5 um by 0.75 um. The CPU time is the user time of `signoff sim` at one corner.
+Bench model, from the clean-clone CI run that the README names, at tt, slow_cold and fast_hot on nominal devices. The buffer was extracted from its layout, with the degenerated mirror load (36 um by 1.25 um a side over 15 k), 80 um2 input devices and the Miller capacitor of 44 um by 44 um, and the start-up, the core and the core amplifier came from their schematics.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- |
-| density_error_db (model against ngspice) | 0.005 | 0.002 | 0.006 | 2 dB, met |
-| flicker_reduction_db (model, fitted rest) | 1.772 | 1.898 | 1.629 | 6 dB, stretch, missed |
-| flicker_reduction_ideal_db (model, bound) | 1.997 | 2.143 | 1.832 | |
-| static_flicker_share_pct (model) | 63.1 | 61.0 | 65.6 | |
-| reset_flicker_share_pct (model) | 36.8 | 38.9 | 34.4 | |
-| windowed_flicker_share_pct (model) | 0.0 | 0.0 | 0.1 | |
-| pair_flicker_share_pct (model) | 36.6 | 38.9 | 30.9 | |
-| model_frozen_1k_nv (model) | 511.33 | 453.00 | 578.85 | |
-| ngspice_frozen_1k_nv (ngspice, whole IP) | 511.59 | 453.13 | 579.26 | |
-| model_rotating_1k_nv (model, fitted rest) | 442.16 | 390.45 | 502.90 | |
-| core_1k_nv (model) | 244.76 | 228.55 | 257.72 | |
-| divider_1k_nv (model) | 44.01 | 42.53 | 44.56 | |
-| buffer_white_input_nv (model) | 32.92 | 30.30 | 36.94 | |
-| CPU per run | 7 s | 8 s | 27 s | 120 s |
+| density_error_db (model against ngspice) | 0.005 | 0.003 | 0.012 | 2 dB, met |
+| flicker_reduction_db (model, fitted rest) | 7.174 | 7.603 | 6.887 | 6 dB, stretch, met |
+| flicker_reduction_ideal_db (model, bound) | 9.559 | 10.418 | 9.020 | |
+| static_flicker_share_pct (model) | 11.0 | 9.1 | 12.4 | 15, the architecture's share |
+| reset_flicker_share_pct (model) | 88.9 | 90.9 | 87.2 | |
+| windowed_flicker_share_pct (model) | 0.1 | 0.0 | 0.4 | |
+| pair_flicker_share_pct (model) | 87.8 | 90.7 | 68.2 | |
+| model_frozen_1k_nv (model) | 354.40 | 322.19 | 399.45 | |
+| ngspice_frozen_1k_nv (ngspice, whole IP) | 354.20 | 322.07 | 398.92 | |
+| model_rotating_1k_nv (model, fitted rest) | 275.38 | 253.18 | 298.32 | |
+| core_1k_nv (model) | 245.14 | 228.92 | 256.34 | |
+| divider_1k_nv (model) | 44.18 | 42.64 | 44.83 | |
+| buffer_white_input_nv (model) | 30.91 | 28.54 | 35.31 | |
 
 The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz), from the same runs:
 
 | Part | tt flicker | tt white | slow_cold flicker | slow_cold white | fast_hot flicker | fast_hot white |
 | --- | --- | --- | --- | --- | --- | --- |
 | Core | 3037 | 76.5 | 2883 | 69.4 | 3161 | 81.6 |
-| Windowed and reset | 4277 | 24.2 | 3823 | 23.1 | 4760 | 26.9 |
-| of which the input devices | 4261 | 21.9 | 3819 | 18.3 | 4517 | 25.1 |
-| Windowed only | 115 | 0.3 | 76 | 0.2 | 227 | 0.6 |
-| Static | 5598 | 22.4 | 4786 | 19.6 | 6576 | 25.3 |
-| of which the mirror load | 5576 | 16.0 | 4760 | 13.4 | 6555 | 19.5 |
-| of which the divider | 495 | 15.6 | 499 | 14.3 | 487 | 16.1 |
+| Windowed and reset | 3709 | 23.7 | 3311 | 22.7 | 4432 | 26.8 |
+| of which the input devices | 3687 | 21.3 | 3307 | 17.7 | 3919 | 24.9 |
+| Windowed only | 103 | 0.3 | 66 | 0.2 | 282 | 0.7 |
+| Static | 1308 | 19.9 | 1046 | 17.3 | 1674 | 23.0 |
+| of which the mirror load | 1201 | 6.1 | 912 | 4.5 | 1579 | 8.4 |
+| of which the divider | 497 | 15.6 | 500 | 14.3 | 494 | 16.3 |
 
-The buffer's gain was 1.993, 1.995 and 1.998. The mirror load makes nearly all of the static group's flicker, so the reduction stays near 10 log(1/static share) even with the ideal reset. At fast_hot the load-side drain switches (gate gl0) carry 1501 nV/rtHz at 1 Hz against 364 at tt, found by splitting buffer.raw of the same runs by gate net. They rest with their pair, so they are in the windowed and reset group. Counted as static, with only the input devices rotating, the same parameters would give an ideal bound of about 1.6 dB at fast_hot instead of 1.83 dB. The tails are windowed only and make about 0.1% of the flicker power or less.
+The buffer's gain was 1.996, 1.998 and 1.987. The degenerated load carries 0.28 to 0.40 of the input devices' flicker amplitude, so the static group keeps 9 to 12% of the buffer's flicker power and the reduction reaches 6.9 to 7.6 dB with the fitted rest. The ideal reset bounds it at 9.0 to 10.4 dB. At fast_hot the devices outside the pair, the load and the divider carry 2103 nV/rtHz at 1 Hz, against 446 at tt. With the bare load, a split of buffer.raw by gate net put 1501 nV/rtHz of that part on the load-side drain switches (gate gl0), which rest with their pair and sit in the windowed and reset group. The split was not repeated for these runs. The input devices make 68% of the power at fast_hot and the reset group 87%. The tails are windowed only and make 0.4% of the flicker power or less.
+
+With the bare mirror load of 12 um by 1 um (commit 57262cd, buffer extracted), the same bench gave a static share of 61.0 to 65.6% and a fitted reduction of 1.63 to 1.90 dB, as the design note Model: flicker reduction held by the mirror load records.
 
 ## Limits of the model
 

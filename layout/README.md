@@ -1,6 +1,6 @@
 # rota_buffer layout
 
-The buffer is drawn by layout/rota_buffer.py, a gdstk script that writes build/layout/rota_buffer.gds. Every transistor, rppd resistor and MIM capacitor is drawn by the script itself, after the kit's own cells, and each net is wired on tracks that the script assigns. The cell measures 301.7 um by 187.2 um (56,487 um2).
+The buffer is drawn by layout/rota_buffer.py, a gdstk script that writes build/layout/rota_buffer.gds. Every transistor, rppd resistor and MIM capacitor is drawn by the script itself, after the kit's own cells, and each net is wired on tracks that the script assigns. The cell measures 301.7 um by 195.2 um (58,900 um2).
 
 ![rota_buffer](../doc/rota_buffer_layout.png)
 
@@ -62,8 +62,8 @@ These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex
 | --- | --- |
 | DRC, kit deck | 0 errors (density and antenna rules not run) |
 | LVS | 317 devices match, circuits match uniquely |
-| Area | 56,487 um2 |
-| Wiring capacitance, extracted | 3,455 fF in total, of which 2,228 fF on VSS and 537 fF on VDD |
+| Area | 58,900 um2 |
+| Wiring capacitance, extracted | 3,469 fF in total, of which 2,240 fF on VSS and 537 fF on VDD |
 | Wiring of each pair, extracted | Gate A 37.96 to 38.05 fF, gate B 34.24 to 34.35 fF, source 51.78 to 52.00 fF, tail 14.77 fF, drain A 21.55 to 21.58 fF, drain B 19.04 to 19.06 fF, within 0.42% of each other in every class |
 | Wiring of the load and dump ramps, extracted | gl0 to gl3 26.13 fF, gd0 to gd3 25.38 fF |
 | LU.b, own script | Farthest N+ from a substrate tie 8.0 um (limit 20 um) |

@@ -63,12 +63,12 @@ The buffer alone rotating (buffer_rotate, `signoff sim signoff/rota_buffer.toml 
 
 The whole IP rotating, with the extracted buffer, in `signoff run signoff/rota.toml` over 16 samples at each corner, gave the following. Every layout change redraws the samples, because the kit draws the mismatch in netlist order, so the rows are not equal draws.
 
-| Drain switches, phase 2 delay, layout | tt | slow_cold | fast_hot | Above 6 mV |
+| Drain switches, phase 2 delay, layout | tt | slow_cold | fast_hot | Runs above 6 mV |
 | --- | --- | --- | --- | --- |
-| 4 um by 0.25 um, 9.9 um, first cut | 6.15 | 6.82 | 6.45 | 4 of 48 |
-| 2 um by 0.75 um, 9.9 um, shielded | 4.63 | 5.17 | 5.82 | 0 of 48 |
-| 2.5 um by 0.75 um, 9.9 um, shielded | 6.21 | 6.45 | 6.39 | 3 of 48 |
-| 2.5 um by 0.75 um, 7.5 um, shielded, as now | 5.64 | 6.51 | 5.84 | 1 of 48 |
+| 4 um by 0.25 um, 9.9 um, first cut | 6.15 | 6.82 | 6.45 | 4 |
+| 2 um by 0.75 um, 9.9 um, shielded | 4.63 | 5.17 | 5.82 | 0 |
+| 2.5 um by 0.75 um, 9.9 um, shielded | 6.21 | 6.45 | 6.39 | 3 |
+| 2.5 um by 0.75 um, 7.5 um, shielded, kept then | 5.64 | 6.51 | 5.84 | 1 |
 
 The rotate testbench on the schematic was also tried at slow_cold over 16 samples (`--schematic`), as a first look at the switches of 2 um by 1 um. ngspice stopped 3 of the 16 runs of each with "timestep too small" (at the start-up's npn13G2 devices, a standard-cell output or EN0), both with the switches before and with the new ones, so those runs were not used. No run on the extracted buffer stopped this way.
 
@@ -76,5 +76,5 @@ The three samples above 6 mV with the 9.9 um delay were all sample 13. Run again
 
 ## Status
 
-The ripple row is still missed, in one sample of 48 (6.51 mV at slow_cold, sample 8). That sample settles on four levels 2.7 mV apart at tt, within the 3.5 mV budget for pair offsets, and the hand-over into pair 0 still overshoots the outgoing level by 2.5 to 2.9 mV. A phase 2 delay capacitor of 7 um would shorten the split further, but it gave tail_step_pct 10.02 at fast_hot, and larger switches raise the hand-over tail at tt and fast_hot, as the table above shows. Both are held by the hand-over tail at fast_hot, which is at 9.55% already with the 9.9 um delay. The next step is to find what sets that figure, of which the coupling of the ramps into the pair drains is the likely part, and remove it.
+The ripple row is still missed, in one run of the 16 draws at each of three corners (6.51 mV at slow_cold, draw 8). That sample settles on four levels 2.7 mV apart at tt, within the 3.5 mV budget for pair offsets, and the hand-over into pair 0 still overshoots the outgoing level by 2.5 to 2.9 mV. A phase 2 delay capacitor of 7 um would shorten the split further, but it gave tail_step_pct 10.02 at fast_hot, and larger switches raise the hand-over tail at tt and fast_hot, as the table above shows. Both are held by the hand-over tail at fast_hot, which is at 9.55% already with the 9.9 um delay. The next step is to find what sets that figure, of which the coupling of the ramps into the pair drains is the likely part, and remove it.
 

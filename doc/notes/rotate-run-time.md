@@ -8,7 +8,7 @@ The reset is released at 0.3 us and passes two synchronizer flops, so the first 
 
 The XSPICE bridges make ngspice lower trtol from 7 to 1 for the whole circuit. The testbench sets it to 4 (`set xtrtol=4`) and lets the step grow to 20 ns.
 
-The buffer's guess comes from rota_analog (spice/rota_buffer_guess.sp), whose inner names signoff maps onto the schematic or the extracted netlist, so the testbench also runs on the schematic (`--schematic`). At tt on nominal devices two schematic runs took 66.8 and 89.0 s of ngspice transient time against the budget of 60 s, each with other simulations on the machine, and 5,369 accepted time points against about 5,760 on the extracted buffer. With the drain switches of 2.5 um by 0.75 um and no other simulation on the machine, a schematic run took 65.8 s. It is listed as unmet in signoff/pending.
+The buffer's guess comes from rota_analog (spice/rota_buffer_guess.sp), whose inner names signoff maps onto the schematic or the extracted netlist, so the testbench also runs on the schematic (`--schematic`). At tt on nominal devices two schematic runs took 66.8 and 89.0 s of ngspice transient time against the budget of 60 s, each with other simulations on the machine, and 5,369 accepted time points against about 5,760 on the extracted buffer. With the drain switches of 2.5 um by 0.75 um and no other simulation on the machine, a schematic run took 65.8 s. The per-run budget was later withdrawn, and the budget that stands is the whole CI run at 20 minutes on 8 cores. The README gives the time of one rotate run in the last CI run.
 
 ## Run time
 
@@ -76,6 +76,6 @@ Sample 3 at slow_cold was also run by hand from the running state for 16 us with
 
 The startup, system and hand-over decks set `.options klu`, and the rotate deck keeps the default solver. On slow_cold samples 3 and 11 of the rotate deck, rerun from the run folders of a CI run with equal seeds, KLU took 95 and 98 s against 110 and 113 s with the default solver, and ripple_mv moved by 0.003 mV at most (6.827 against 6.824 mV). A reltol of 1e-3 took 58 and 65 s but moved ripple_mv by 0.11 and 0.07 mV, so it was not kept. In a clean-clone CI run with KLU, the operating points of fast_hot samples 4 and 5 failed (gmin stepping, then source stepping) and voided both rows of the rotate bench. Rerun with the default solver, both converged by source stepping as before, so KLU was taken out of the rotate deck.
 
-In the clean-clone CI run before these changes (24.9 minutes on 8 cores), the 48 rotate runs filled the first 11 minutes, and the three startup runs, which signoff starts only after them, took 11 to 12 minutes more. The startup deck now runs a 40 us record with a trtol of 4 and KLU. On the 60 us records of that CI run, the settle time measured at 40 us was equal at all three corners. On nominal devices at the three corners it ran in 235 to 240 s, the system deck in 150 to 157 s and the handover deck in 44 to 53 s, with five simulations on the machine, against 650 to 730 s, 250 to 280 s and 154 to 158 s in the CI run. Their figures stayed equal, except the hand-over figures that moved as given in the deck.
+In the clean-clone CI run before these changes (24.9 minutes on 8 cores), the rotate runs of the 16 draws at each of three corners filled the first 11 minutes, and the three startup runs, which signoff starts only after them, took 11 to 12 minutes more. The startup deck now runs a 40 us record with a trtol of 4 and KLU. On the 60 us records of that CI run, the settle time measured at 40 us was equal at all three corners. On nominal devices at the three corners it ran in 235 to 240 s, the system deck in 150 to 157 s and the handover deck in 44 to 53 s, with five simulations on the machine, against 650 to 730 s, 250 to 280 s and 154 to 158 s in the CI run. Their figures stayed equal, except the hand-over figures that moved as given in the deck.
 
 The clean-clone CI run of commit 3759c3d, with the model bench, the flow and four faults, took 18.3 minutes on 8 cores (129.5 CPU-minutes), against 24.9 minutes before these changes. The runs in this note were made with the buffer's drain switches of 4 um by 0.25 um and its first-cut layout. The clean-clone CI run of commit a6d269a, with the switches of 2.5 um by 0.75 um and the shielded layout, took 16.4 minutes on 8 cores (117.2 CPU-minutes).
