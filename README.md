@@ -19,36 +19,38 @@ rota is a 600 mV reference with a low-flicker buffered output for an optical-lin
 
 ## Results
 
-The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone of commit a6d269a (16.4 minutes on 8 cores, 117.2 CPU-minutes). Rows with 16 samples give the worst fixed-seed mismatch sample. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
+The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP simulates the netlist that signoff extracts from its layout, with wiring capacitance. The start-up, the core and the core amplifier are not drawn yet and are simulated from their schematics, so signoff's own table labels these rows "on the schematic". The buffer_loop and handover_tail benches break the buffer open, so their figures come from the buffer's schematic. Every figure below comes from one whole `signoff run` of each configuration inside `.ci/run` on a fresh clone of commit 3603f4b (14.5 minutes on 8 cores, 99.2 CPU-minutes). Rows with mismatch give the worst of 16 fixed-seed draws at each of three corners. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT).
 
 | Row | Limit | Figure | Bench | Corners | Buffer | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output, rotating, 16 samples | 560 to 640 mV | 584.9 mV (fast_hot, sample 3), range 584.9 to 607.8 mV | rotate | all three | extracted | met |
-| Rotation ripple, 16 samples | 6 mV | 6.51 mV (slow_cold, sample 8), 1 of 48 samples above 6 mV, 5.64 at tt and 5.84 at fast_hot | rotate | all three | extracted | missed |
-| Temperature coefficient, box | 80 ppm/C | 33.44 ppm/C (slow_cold, 1.32 V) | tempco | all three at 1.08, 1.2, 1.32 V | extracted | met |
-| PSRR at 10 kHz | 40 dB | 43.39 dB (tt) | psrr | all three | extracted | met |
-| Output noise, 10 Hz to 100 kHz | 80 uV | 74.59 uV (fast_hot), 66.34 at tt, 58.56 at slow_cold | noise | all three | extracted | met |
+| Output, rotating, 16 draws | 560 to 640 mV | 611.1 mV (fast_hot, draw 15), range 589.7 to 611.1 mV | rotate | all three | extracted | met |
+| Rotation ripple, 16 draws | 6 mV | 3.96 mV (fast_hot, draw 14), 3.20 at tt and 3.31 at slow_cold | rotate | all three | extracted | met |
+| Temperature coefficient, box | 80 ppm/C | 59.89 ppm/C (slow_cold, 1.32 V) | tempco | all three at 1.08, 1.2, 1.32 V | extracted | met |
+| PSRR at 10 kHz | 40 dB | 42.92 dB (slow_cold), 44.21 at tt, 47.33 at fast_hot | psrr | all three | extracted | met |
+| Output noise, 10 Hz to 100 kHz | 80 uV | 61.98 uV (fast_hot), 55.64 at tt, 49.55 at slow_cold | noise | all three | extracted | met |
 | Start-up to 1% | 50 us | 15.83 us (slow_cold) | startup | all three | extracted | met |
-| Supply current | 200 uA | 142.6 uA | startup | tt | extracted | met |
-| Whole IP with logic, typical | 560 to 640 mV | 598.7 mV | system | tt | extracted | met |
-| Whole IP with logic, every corner | 560 to 640 mV | 596.1 mV (fast_hot) | system | all three | extracted | met |
+| Supply current | 200 uA | 142.5 uA | startup | tt | extracted | met |
+| Whole IP with logic, typical | 560 to 640 mV | 601.6 mV | system | tt | extracted | met |
+| Whole IP with logic, every corner | 560 to 640 mV | 602.3 mV (slow_cold) | system | all three | extracted | met |
 | Core loop phase margin | 45 deg | 56.7 deg (fast_hot) | core_loop | all three | not in the bench | met |
-| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 78.5 deg (slow_cold) | buffer_loop | all three | schematic | met |
-| Buffer step overshoot (own row) | 20% | 8.8% (slow_cold) | buffer_step | all three | extracted | met |
-| Hand-over spike | 4 mV | 0.57 mV (slow_cold) | handover | all three | extracted | met |
-| Hand-over tail step | 10% | 9.66% (fast_hot) | handover_tail | all three | schematic | met |
+| Buffer loop phase margin, frozen and mid-crossfade | 45 deg | 82.5 deg (fast_hot) | buffer_loop | all three | schematic | met |
+| Buffer step overshoot, frozen and two pairs on (own row) | 20% | 3.9% (tt) | buffer_step | all three | extracted | met |
+| Hand-over spike | 4 mV | 0.77 mV (fast_hot) | handover | all three | extracted | met |
+| Hand-over tail step | 10% | 9.70% (fast_hot) | handover_tail | all three | schematic | met |
 | Escape from the false state (own rows) | start at least 330 mV, end 297 to 303 mV | 340.8 mV, then 300.9 mV | escape | tt at 1.32 V | extracted | met |
 | Logic testbench failures | 0 | 0 | logic | RTL in Icarus | | met |
-| Buffer alone, ripple | 6 mV | 1.36 mV (fast_hot), 0.86 at tt, 1.22 at slow_cold | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
-| Model agreement at 1 kHz | 2 dB | 0.006 dB (fast_hot), 0.005 at tt, 0.002 at slow_cold | model | all three, nominal devices | extracted | met |
-| Flicker reduction (stretch), model figure | 6 dB | 1.61 dB (fast_hot), 1.98 at tt, 2.14 at slow_cold | model | all three, nominal devices | extracted | missed, gates nothing |
-| Logic setup, hold, routing | slack at least 0 ns, 0 violations | setup slack 19.62 ns (slow, set by the 20 ns bound on RST_N), hold slack 0.089 ns (fast), 0 routing violations | flow | slow and fast standard-cell libraries, 5% derate, on the routed layout with extracted wires | | met |
+| Buffer alone, ripple | 6 mV | 1.52 mV (fast_hot), 1.02 at tt, 1.20 at slow_cold | buffer_rotate (rota_buffer.toml) | all three, nominal devices | extracted | met |
+| Model agreement at 1 kHz | 2 dB | 0.012 dB (fast_hot), 0.005 at tt, 0.003 at slow_cold | model | all three, nominal devices | extracted | met |
+| Flicker reduction (stretch), model figure, fitted rest | 6 dB | 6.89 dB (fast_hot), 7.17 at tt, 7.60 at slow_cold | model | all three, nominal devices | extracted | met |
+| Logic setup, hold, routing | slack at least 0 ns, 0 violations | setup slack 19.63 ns (slow, set by the 20 ns bound on RST_N), hold slack 0.258 ns (fast, TEST_FREEZE through an inserted hold buffer to the D pin of count[0]), 0 routing violations | flow | slow and fast standard-cell libraries, 5% derate, on the routed layout with unscaled extracted wires | | met |
 
-Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The flicker reduction is held to 1.6 to 2.1 dB by the buffer's mirror load, which does not rotate, and at fast_hot also by the other devices of the buffer. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
+Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The bench prints the reduction with the ideal reset beside the fitted one as a bound (9.02 dB at fast_hot, 9.56 at tt, 10.42 at slow_cold) and the share of the static parts in the buffer's flicker power (12.4%, 11.0% and 9.1%, against the architecture's 15%). The rest rate of the traps is fitted to the multistage reductions that the reference measured. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
 
-rota gives SIGNOFF OPEN, with the ripple row as its one open item, and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 69,113 um2. The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row (-2.6 dB at slow_cold). The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row (92.4 uV at fast_hot). The freeze that no longer loads the count is caught by the logic testbench (19 failures). The missing tap row under a wide NMOS strip is caught by the project's own rule script. One rotate run takes about 90 s of CPU on the extracted buffer.
+Two figures are met against the specification but stand worse than before the mirror load was degenerated, and both are written down. The supply rejection at slow_cold fell from 43.64 to 42.92 dB, and it stays on the open list with its attempts (design note Buffer: supply rejection at slow_cold with a degenerated load). The temperature coefficient at slow_cold and 1.32 V rose from 33.44 to 59.89 ppm/C, because the bare load's offset drift no longer offsets the core's (design note Core: temperature coefficient once the buffer's offset stops drifting).
 
-Runs too long for CI are make targets. Their results (start-up over 16 mismatch samples at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
+rota gives SIGNOFF PASS and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 58,900 um2, and the wiring of every pair net class agrees within 0.42% between the four pairs (`make layout-wiring`). The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row. The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row. The freeze that no longer loads the count is caught by the logic testbench (19 failures). The NMOS body taps drawn without their P+ implant are caught by the project's own rule script. One rotate run took 74.7 to 96.2 s of ngspice transient time (median 85.6 s) on the extracted buffer, eight runs at a time on 8 cores in the same CI run.
+
+Runs too long for CI are make targets. Their results (start-up over 16 mismatch draws at each corner, the corner crossings, the VOUT line test, tempco at nine points and the escape from the false state) are in [doc/characterisation.md](doc/characterisation.md).
 
 The pins, the operating conditions, the rotation clock, the electrical characteristics with their curves and the production test are in the [datasheet](doc/datasheet.md). The design review table is in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way has a short note in [doc/notes](doc/notes).
 
@@ -58,7 +60,7 @@ On a fresh machine with the tools below, this command runs every bench of the wh
 
     make typical
 
-This command passes the tests. It builds the logic, the gm/ID tables and the buffer's layout, runs the unit tests and the own rule script on the layout, prints the open items and runs both sign-off configurations whole:
+This command passes the tests. It builds the logic, the gm/ID tables and the buffer's layout, runs the unit tests and the own rule script on the layout, prints the open items, runs both sign-off configurations whole and checks the pair wiring of the extracted buffer:
 
     make test
 
@@ -92,7 +94,7 @@ This command draws the datasheet's curves into doc/ from the run folders of the 
 | rtl/, tb/ | rota_ring and its self-checking testbench |
 | benches/ | ngspice decks and their post scripts |
 | model/ | gm/ID table builder, the noise model (noise.py), its reader of ngspice noise tables (spectra.py) and its bench (bench.py) |
-| layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing) and the picture script |
+| layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing), the pair wiring script and the picture script |
 | flow/ | The flow settings (config.mk), constraints (rota_ring.sdc), track and global routing settings, the timing report and the run script of rota_ring |
 | signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
 | tests/ | Unit tests of the measurement code, the noise model, the flow's report reading and the plot script's readers, their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -60,26 +60,27 @@ Every figure of the rotating IP below was taken at 1 MHz. Above 2 MHz the hand-o
 
 ## Electrical characteristics
 
-The figures come from values.csv of the CI run of commit a6d269a, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed samples at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt samples. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
+The figures come from values.csv of the CI run of commit 3603f4b, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed draws at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt draws. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
 
 Every whole-IP bench simulates the buffer from the netlist extracted from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. Note that signoff's netlist column says "schematic" for these rows because the core blocks are not drawn.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Bench | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage VOUT | Rotating at 1 MHz, sample furthest from 600 mV over 5 to 13 us | 584.9 mV (fast_hot, sample 3) | 596.7 mV | 607.8 mV (fast_hot, sample 15) | 560 to 640 mV | rotate, 48 samples | Buffer extracted, rest schematic |
-| Rotation ripple | Peak to peak over 5 to 13 us | 1.80 mV (tt, sample 6) | 3.16 mV | 6.51 mV (slow_cold, sample 8) | 6 mV, missed in 1 of 48 samples | rotate, 48 samples | Buffer extracted, rest schematic |
-| Temperature coefficient | Box method over -40 to 85 C, frozen | 4.06 ppm/C (tt, 1.08 V) | 12.98 ppm/C | 33.44 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | tempco, each corner at 1.08, 1.2 and 1.32 V | Buffer extracted, rest schematic |
-| PSRR | 10 kHz, frozen | 43.39 dB (tt) | 43.39 dB | 45.17 dB (fast_hot) | at least 40 dB | psrr | Buffer extracted, rest schematic |
-| Output noise | 10 Hz to 100 kHz, frozen on pair 0, .noise estimate | 58.56 uV rms (slow_cold) | 66.34 uV rms | 74.59 uV rms (fast_hot) | 80 uV rms | noise | Buffer extracted, rest schematic |
-| Output noise density | 1 kHz, frozen on pair 0, .noise estimate | 453.1 nV/sqrt(Hz) (slow_cold) | 511.6 nV/sqrt(Hz) | 579.3 nV/sqrt(Hz) (fast_hot) | none | noise (printed figure vn_1k_nv) | Buffer extracted, rest schematic |
-| Start-up time | To within 1% of the final VOUT, 10 us supply ramp, rotating | 9.69 us (fast_hot) | 12.39 us | 15.83 us (slow_cold) | 50 us | startup | Buffer extracted, rest schematic |
-| Supply current | Rotating at 1 MHz, average over the last 8 us | | 142.6 uA (tt) | | 200 uA at tt | startup | Buffer extracted, rest schematic |
-| Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 0.36 mV (tt) | 0.36 mV | 0.57 mV (slow_cold) | 4 mV | handover | Buffer extracted |
-| Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 596.1 mV (fast_hot) | 598.7 mV | 601.4 mV (slow_cold) | 560 to 640 mV | system | Buffer extracted, rest schematic |
-| Model against ngspice | Output density at 1 kHz, frozen, magnitude of the error | 0.002 dB (slow_cold) | 0.005 dB | 0.006 dB (fast_hot) | 2 dB | model | Model against ngspice, buffer extracted, rest schematic |
-| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair | 1.61 dB (fast_hot) | 1.98 dB | 2.14 dB (slow_cold) | at least 6 dB (stretch, missed) | model | Model, buffer extracted |
+| Output voltage VOUT | Rotating at 1 MHz, draw furthest from 600 mV over 5 to 13 us | 589.7 mV (fast_hot, draw 14) | 600.6 mV | 611.1 mV (fast_hot, draw 15) | 560 to 640 mV | rotate, 16 draws at each of three corners | Buffer extracted, rest schematic |
+| Rotation ripple | Peak to peak over 5 to 13 us | 1.82 mV (slow_cold, draw 5) | 2.44 mV | 3.96 mV (fast_hot, draw 14) | 6 mV | rotate, 16 draws at each of three corners | Buffer extracted, rest schematic |
+| Temperature coefficient | Box method over -40 to 85 C, frozen | 18.27 ppm/C (fast_hot, 1.08 V) | 39.72 ppm/C | 59.89 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | tempco, each corner at 1.08, 1.2 and 1.32 V | Buffer extracted, rest schematic |
+| PSRR | 10 kHz, frozen | 42.92 dB (slow_cold) | 44.21 dB | 47.33 dB (fast_hot) | at least 40 dB | psrr | Buffer extracted, rest schematic |
+| Output noise | 10 Hz to 100 kHz, frozen on pair 0, .noise estimate | 49.55 uV rms (slow_cold) | 55.64 uV rms | 61.98 uV rms (fast_hot) | 80 uV rms | noise | Buffer extracted, rest schematic |
+| Output noise density | 1 kHz, frozen on pair 0, .noise estimate | 322.1 nV/sqrt(Hz) (slow_cold) | 354.2 nV/sqrt(Hz) | 398.9 nV/sqrt(Hz) (fast_hot) | none | noise (printed figure vn_1k_nv) | Buffer extracted, rest schematic |
+| Start-up time | To within 1% of the final VOUT, 10 us supply ramp, rotating | 9.67 us (fast_hot) | 12.41 us | 15.83 us (slow_cold) | 50 us | startup | Buffer extracted, rest schematic |
+| Supply current | Rotating at 1 MHz, average over the last 8 us | | 142.5 uA (tt) | | 200 uA at tt | startup | Buffer extracted, rest schematic |
+| Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 0.55 mV (tt) | 0.55 mV | 0.77 mV (fast_hot) | 4 mV | handover | Buffer extracted |
+| Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 601.5 mV (fast_hot) | 601.6 mV | 602.3 mV (slow_cold) | 560 to 640 mV | system | Buffer extracted, rest schematic |
+| Model against ngspice | Output density at 1 kHz, frozen, magnitude of the error | 0.003 dB (slow_cold) | 0.005 dB | 0.012 dB (fast_hot) | 2 dB | model | Model against ngspice, buffer extracted, rest schematic |
+| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair, fitted rest | 6.89 dB (fast_hot) | 7.17 dB | 7.60 dB (slow_cold) | at least 6 dB (stretch) | model | Model, buffer extracted |
+| Flicker reduction, ideal reset | The same with every trap emptied at rest, a bound | 9.02 dB (fast_hot) | 9.56 dB | 10.42 dB (slow_cold) | none | model | Model, buffer extracted |
 
-The ripple row is not met, in one sample of 48. Its cause is the threshold mismatch of the drain switches while two pairs share the load in mid-crossfade, and the attempts to mend it are in the design notes Buffer: drain switch mismatch in mid-crossfade, Buffer: driver kicks on the bias lines, Layout: hand-over spike grows after extraction and Layout: coupling and ramp wiring behind the extracted ripple. ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density will come from the model.
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density comes from the model, whose rest rate is fitted to the multistage reductions that the reference measured on silicon. The supply rejection at slow_cold and the temperature coefficient are met, but both stand worse than with the bare mirror load of the buffer (43.64 dB and 33.44 ppm/C), as the design notes Buffer: supply rejection at slow_cold with a degenerated load and Core: temperature coefficient once the buffer's offset stops drifting explain.
 
 ## Typical curves
 
@@ -99,7 +100,7 @@ Output noise density from the noise bench (.noise estimate), counter frozen on p
 
 ![Output noise density, frozen and rotating](noise_model.png)
 
-The same ngspice densities beside the model's frozen and rotating densities from the model bench (4 pairs at 1 MHz), at the same corners. The rotating density comes from the model alone, because ngspice has no periodic noise analysis. Only the input pairs rotate, and the mirror load's flicker, which does not rotate, holds the reduction to 1.6 to 2.1 dB.
+The same ngspice densities beside the model's frozen and rotating densities from the model bench (4 pairs at 1 MHz, fitted rest), at the same corners. The rotating density comes from the model alone, because ngspice has no periodic noise analysis. The static parts of the buffer, which do not rotate, keep 9 to 12% of its flicker power, so rotation takes 6.9 to 7.6 dB off the buffer's flicker from 10 to 40 Hz.
 
 ![Start-up](startup.png)
 
@@ -107,7 +108,7 @@ Start-up from the startup bench on a 10 us supply ramp, rotating at 1 MHz, at tt
 
 ![Ripple over one rotation](rotate.png)
 
-VOUT over the last complete rotation (8.5 to 12.5 us) from the rotate bench at 1 MHz into 5 pF. Each corner shows its worst ripple sample of the 16 mismatch samples (sample 8 at tt, slow_cold and fast_hot), with the buffer extracted and the rest schematic. The vertical lines mark the rising edges of CLK_ROT. The legend gives the ripple over the whole window of 5 to 13 us.
+VOUT over the last complete rotation (8.5 to 12.5 us) from the rotate bench at 1 MHz into 5 pF. Each corner shows its worst ripple draw of the 16 mismatch draws (draw 15 at tt, draw 2 at slow_cold and draw 14 at fast_hot), with the buffer extracted and the rest schematic. The vertical lines mark the rising edges of CLK_ROT. The legend gives the ripple over the whole window of 5 to 13 us.
 
 ## Test mode
 
@@ -131,14 +132,14 @@ The production test uses the test mode to check every input pair on its own. Run
 | Measurement | Limit | Source of the limit |
 | --- | --- | --- |
 | VOUT, rotating | 560 to 640 mV | Specification, output row |
-| Supply current, rotating | 200 uA at most | Specification, supply current row (143.0 uA at tt) |
+| Supply current, rotating | 200 uA at most | Specification, supply current row (142.5 uA at tt) |
 | VOUT of each frozen pair | 560 to 640 mV | Specification, output row |
-| Deviation of each frozen pair from the mean of the four | 1.9 mV at most | Worst of the 48 samples of the rotate mismatch run |
+| Deviation of each frozen pair from the mean of the four | 1.7 mV at most | Worst of the rotate mismatch run, 16 draws at each of three corners |
 | Output noise of each frozen pair, 10 Hz to 100 kHz | 80 uV rms at most | Specification, noise row |
 
-A pair whose frozen VOUT differs from the mean of the four by more than 1.9 mV is faulty, because no sample of the mismatch run came that far. The number comes from `python3 doc/plots.py RUN --summary` on the CI run above. It averages VOUT in each 1 us slot of the last complete rotation of every rotate sample, from 0.65 to 0.95 us after the clock edge, and takes the deviation of each slot from the mean of the four. The worst was 1.90 mV (fast_hot, sample 12), and the same sample gave 1.87 mV at tt and 1.86 mV at slow_cold. Note that these levels were read while rotating, because no frozen run over the mismatch samples has been made. A single mismatch run of 48 samples does not bound the tail of the distribution, so a small share of good parts may exceed the limit.
+A pair whose frozen VOUT differs from the mean of the four by more than 1.7 mV is faulty, because no draw of the mismatch run came that far. The number comes from `python3 doc/plots.py RUN --summary` on the CI run above. It averages VOUT in each 1 us slot of the last complete rotation of every rotate draw, from 0.65 to 0.95 us after the clock edge, and takes the deviation of each slot from the mean of the four. The worst was 1.68 mV (fast_hot, draw 2), and the same draw gave 1.22 mV at tt and 1.14 mV at slow_cold. Note that these levels were read while rotating, because no frozen run over the mismatch draws has been made. A mismatch run of 16 draws at each of three corners does not bound the tail of the distribution, so a small share of good parts may exceed the limit.
 
-A pair whose noise exceeds the limit is faulty even when its VOUT passes. The noise bench simulates pair 0 alone (58.24 to 71.06 uV rms over the corners). The other three pairs are drawn the same way but have no noise run of their own.
+A pair whose noise exceeds the limit is faulty even when its VOUT passes. The noise bench simulates pair 0 alone (49.55 to 61.98 uV rms over the corners). The other three pairs are drawn the same way but have no noise run of their own.
 
 ## Logic timing
 
