@@ -50,19 +50,28 @@ def make(work, target, log_path, extra=()):
         raise FlowError(f"make {target} failed with status {status}, see {log_path}")
 
 
-def read_corner_slacks(report_log):
-    slacks = {}
-    pattern = re.compile(r"^corner (\S+) setup_slack_ns (\S+) hold_slack_ns (\S+)\s*$")
+def read_corner_lines(report_log, pattern, what):
+    """The fields after the corner of each report line that matches pattern, by corner.
+    Every corner must have one."""
+    found = {}
     for line in report_log.read_text().splitlines():
         match = pattern.match(line)
         if match:
-            try:
-                slacks[match.group(1)] = (float(match.group(2)), float(match.group(3)))
-            except ValueError as error:
-                raise FlowError(f"garbled slack line: {line}") from error
-    missing = [corner for corner in CORNERS if corner not in slacks]
+            found[match.group(1)] = (line, match.groups()[1:])
+    missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise FlowError(f"no slack reported for corner {', '.join(missing)}")
+        raise FlowError(f"no {what} reported for corner {', '.join(missing)}")
+    return found
+
+
+def read_corner_slacks(report_log):
+    pattern = re.compile(r"^corner (\S+) setup_slack_ns (\S+) hold_slack_ns (\S+)\s*$")
+    slacks = {}
+    for corner, (line, fields) in read_corner_lines(report_log, pattern, "slack").items():
+        try:
+            slacks[corner] = tuple(float(field) for field in fields)
+        except ValueError as error:
+            raise FlowError(f"garbled slack line: {line}") from error
     for corner, values in slacks.items():
         # An unconstrained design reports an infinite slack
         if not all(math.isfinite(value) and abs(value) < 1e6 for value in values):
@@ -77,16 +86,8 @@ def worst_slacks(slacks):
 
 
 def read_hold_paths(report_log):
-    paths = {}
     pattern = re.compile(r"^corner (\S+) hold_path (\S+) (\S+)\s*$")
-    for line in report_log.read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            paths[match.group(1)] = (match.group(2), match.group(3))
-    missing = [corner for corner in CORNERS if corner not in paths]
-    if missing:
-        raise FlowError(f"no hold path reported for corner {', '.join(missing)}")
-    return paths
+    return {corner: fields for corner, (_, fields) in read_corner_lines(report_log, pattern, "hold path").items()}
 
 
 def worst_hold_corner(slacks):

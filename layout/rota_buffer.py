@@ -810,6 +810,8 @@ def route(rows, side_x, left, right, pitch, shared, names, spine_x, pads):
     y = 0.0
     plan = {"row_y": [], "track_y": {}, "track_extent": {}, "shields": [], "spans": {}, "raised": set()}
     track_y, track_extent = plan["track_y"], plan["track_extent"]
+    top_row = {net: max(i for i, r in enumerate(rows) if any(p[0] == net for p in r.get("local", [])))
+               for net in pads}
     for index, row in enumerate(rows):
         plan["row_y"].append(y)
 
@@ -831,8 +833,7 @@ def route(rows, side_x, left, right, pitch, shared, names, spine_x, pads):
 
         # Pad a net in the highest channel that it reaches, away from the input strips.
         for net, pad in pads.items():
-            if net in intervals and index == max(i for i, r in enumerate(rows) if any(p[0] == net for p in
-                                                                                   r.get("local", []))):
+            if net in intervals and index == top_row[net]:
                 low, high = intervals[net]
                 room = low - (left + TILE_MARGIN)
                 intervals[net] = (low - min(pad, room), high + max(0.0, pad - room))

@@ -191,9 +191,7 @@ def flatten(netlist, top):
     plain R, C and M lines. Inner nets are named by path with underscores, as an
     extracted netlist names them, and every name is in lower case.
     """
-    subcircuits = _subcircuits(pathlib.Path(netlist))
-    if top not in subcircuits:
-        raise TableError(f"{netlist}: no subcircuit {top}")
+    subcircuits = _subcircuits_with(netlist, top)
     leaves = {}
     _expand(subcircuits, top, (), None, leaves)
     return leaves
@@ -201,10 +199,15 @@ def flatten(netlist, top):
 
 def ports(netlist, top):
     """Port names of a subcircuit, in lower case."""
+    return list(_subcircuits_with(netlist, top)[top][1])
+
+
+def _subcircuits_with(netlist, top):
+    """The subcircuits of a netlist, which must define top."""
     subcircuits = _subcircuits(pathlib.Path(netlist))
     if top not in subcircuits:
         raise TableError(f"{netlist}: no subcircuit {top}")
-    return list(subcircuits[top][1])
+    return subcircuits
 
 
 def _subcircuits(path):
