@@ -46,7 +46,7 @@ The buffer is drawn (layout/rota_buffer.py), and every bench of the whole IP sim
 
 Both model figures are the model's, and density_error_db compares it with ngspice's .noise of the whole IP. The bench prints the reduction with the ideal reset beside the fitted one as a bound (9.02 dB at fast_hot, 9.56 at tt, 10.42 at slow_cold) and the share of the static parts in the buffer's flicker power (12.4%, 11.0% and 9.1%, against the architecture's 15%). The rest rate of the traps is fitted to the multistage reductions that the reference measured. The model, its parameters at each corner and its limits are in [doc/noise_model.md](doc/noise_model.md).
 
-Two figures are met against the specification but stand worse than before the mirror load was degenerated, and both are written down. The supply rejection at slow_cold fell from 43.64 to 42.92 dB, and it stays on the open list with its attempts (design note Buffer: supply rejection at slow_cold with a degenerated load). The temperature coefficient at slow_cold and 1.32 V rose from 33.44 to 59.89 ppm/C, because the bare load's offset drift no longer offsets the core's (design note Core: temperature coefficient once the buffer's offset stops drifting).
+Two figures are met against the specification but stand worse than before the mirror load was degenerated, and both are written down. The supply rejection at slow_cold fell from 43.64 to 42.92 dB (psrr bench, buffer extracted, bare load against degenerated load), and it stays on the open list with its attempts (design note Buffer: supply rejection at slow_cold with a degenerated load). The temperature coefficient at slow_cold and 1.32 V rose from 33.44 to 59.89 ppm/C (tempco bench, buffer extracted), because the bare load's offset drift no longer offsets the core's (design note Core: temperature coefficient once the buffer's offset stops drifting).
 
 rota gives SIGNOFF PASS and rota_buffer gives SIGNOFF PASS. The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, on 58,900 um2, and the wiring of every pair net class agrees within 0.42% between the four pairs (`make layout-wiring`). The four planted faults are caught in the same CI run. The swapped start-up comparator is caught by the PSRR row. The core amplifier's input pair drawn 16 um wide instead of 160 um doubles the model's core part at 1 kHz and is caught by the noise row. The freeze that no longer loads the count is caught by the logic testbench (19 failures). The NMOS body taps drawn without their P+ implant are caught by the project's own rule script. One rotate run took 74.7 to 96.2 s of ngspice transient time (median 85.6 s) on the extracted buffer, eight runs at a time on 8 cores in the same CI run.
 

@@ -80,7 +80,7 @@ Every whole-IP bench simulates the buffer from the netlist extracted from its dr
 | Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair, fitted rest | 6.89 dB (fast_hot) | 7.17 dB | 7.60 dB (slow_cold) | at least 6 dB (stretch) | model | Model, buffer extracted |
 | Flicker reduction, ideal reset | The same with every trap emptied at rest, a bound | 9.02 dB (fast_hot) | 9.56 dB | 10.42 dB (slow_cold) | none | model | Model, buffer extracted |
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density comes from the model, whose rest rate is fitted to the multistage reductions that the reference measured on silicon. The supply rejection at slow_cold and the temperature coefficient are met, but both stand worse than with the bare mirror load of the buffer (43.64 dB and 33.44 ppm/C), as the design notes Buffer: supply rejection at slow_cold with a degenerated load and Core: temperature coefficient once the buffer's offset stops drifting explain.
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density comes from the model, whose rest rate is fitted to the multistage reductions that the reference measured on silicon. The supply rejection at slow_cold and the temperature coefficient are met, but both stand worse than with the bare mirror load of the buffer (43.64 dB and 33.44 ppm/C at slow_cold, psrr and tempco benches, buffer extracted), as the design notes Buffer: supply rejection at slow_cold with a degenerated load and Core: temperature coefficient once the buffer's offset stops drifting explain.
 
 ## Typical curves
 
