@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test logic-count flow gmid layout layout-rules layout-wiring layout-picture unit-test pending signoff test typical plots \
+.PHONY: all logic logic-test logic-count flow gmid layout layout-rules layout-matching layout-wiring layout-picture unit-test pending signoff test typical plots \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -42,13 +42,28 @@ build/gmid/nmos_tt.csv: model/gmid.py
 	python3 model/gmid.py build
 
 # Layout
-layout: build/layout/rota_buffer.gds
+layout: build/layout/rota_buffer.gds build/layout/rota_core.gds build/layout/rota_core_sim.spice
 
 build/layout/rota_buffer.gds: layout/rota_buffer.py
 	python3 layout/rota_buffer.py $@
 
+# The core's script reads its schematic and the kit's npn13G2 cell, and draws with the buffer's devices.
+build/layout/rota_core.gds: layout/rota_core.py layout/rota_buffer.py spice/rota_core.sp
+	python3 layout/rota_core.py $@
+
+# Every bench simulates the core from this netlist, Magic's extraction with the shorted dummy
+# HBTs left out and self-heating set as in the schematic.
+build/layout/rota_core_sim.spice: build/layout/rota_core.gds layout/simulation_netlist.py spice/rota_core.sp
+	signoff extract signoff/rota_core.toml rota_core -D core_netlist=
+	python3 layout/simulation_netlist.py rota_core build/extracted/rota_core.spice $@
+
 layout-rules: layout
 	python3 layout/rules.py build/layout/rota_buffer.gds
+	python3 layout/rules.py build/layout/rota_core.gds
+
+# Centroids of Q1 and Q2 and of the three PG sources of the drawn core
+layout-matching: build/layout/rota_core.gds
+	python3 layout/matching.py build/layout/rota_core.gds
 
 # Pair wiring of the extracted buffer, from the netlist of the last rota_buffer sign-off run
 layout-wiring:
@@ -56,6 +71,7 @@ layout-wiring:
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_buffer.gds doc/rota_buffer_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_core.gds doc/rota_core_layout.png
 
 # Tests and sign-off
 unit-test:
@@ -68,8 +84,9 @@ pending:
 signoff: all
 	signoff run signoff/rota.toml
 	signoff run signoff/rota_buffer.toml
+	signoff run signoff/rota_core.toml
 
-test: all unit-test layout-rules pending signoff layout-wiring
+test: all unit-test layout-rules layout-matching pending signoff layout-wiring
 
 # Datasheet plots from the run folders of the last sign-off run
 PLOT_RUN ?= build/signoff/rota
@@ -77,11 +94,32 @@ PLOT_RUN ?= build/signoff/rota
 plots:
 	python3 doc/plots.py $(PLOT_RUN) --out doc
 
-# Every bench at the typical corner, nominal devices
+# Every bench at the typical corner, nominal devices, side by side
 BENCHES := rotate startup system tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic flow
+TYPICAL := build/typical
+TYPICAL_JOBS ?= $(shell nproc)
 
+# Give every bench a run folder of its own, because signoff empties its folder first. A bench
+# that leaves no result line counts as failed, and the target fails after every bench has ended.
 typical: all
-	@for bench in $(BENCHES); do signoff sim signoff/rota.toml $$bench --corner tt --samples 0; done
+	@rm -rf $(TYPICAL); mkdir -p $(TYPICAL); start=$$(date +%s); total=$(words $(BENCHES)); \
+	echo "typical: $$total benches, $(TYPICAL_JOBS) at a time, logs in $(TYPICAL)/"; \
+	printf '%s\n' $(BENCHES) | xargs -P $(TYPICAL_JOBS) -n 1 sh -c \
+	  'begin=$$(date +%s); result=fail; \
+	   signoff sim signoff/rota.toml $$1 --corner tt --samples 0 -j 1 --out $(TYPICAL)/$$1 \
+	     >$(TYPICAL)/$$1.log 2>&1 && result=pass; \
+	   echo "$$1 $$result $$(( $$(date +%s) - begin ))"' sh | \
+	{ count=0; seen=" "; failed=""; \
+	  while read bench result seconds; do \
+	    count=$$((count + 1)); seen="$$seen$$bench "; [ "$$result" = pass ] || failed="$$failed $$bench"; \
+	    echo "typical: $$bench $$result in $$seconds s ($$count of $$total, $$(( $$(date +%s) - start )) s in all)"; \
+	  done; \
+	  for bench in $(BENCHES); do \
+	    case "$$seen" in *" $$bench "*) ;; *) failed="$$failed $$bench(no result)";; esac; \
+	    echo; echo "$$bench, $(TYPICAL)/$$bench.log:"; cat $(TYPICAL)/$$bench.log; \
+	  done; echo; \
+	  if [ -n "$$failed" ]; then echo "typical: failed:$$failed"; exit 1; fi; \
+	  echo "typical: all $$total benches passed in $$(( $$(date +%s) - start )) s"; }
 
 # Runs too long for CI, each recorded in doc/
 RUNS := build/runs

@@ -1,4 +1,4 @@
-"""rota_buffer layout picture"""
+"""Layout picture"""
 
 import os
 import sys

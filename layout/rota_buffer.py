@@ -520,13 +520,13 @@ def fill_groups(groups, width):
     return rows
 
 
-def place(parts, origin):
+def place(parts, origin, spacing=None):
     """Set the x of every part from origin and return the row's parts with offsets and its pins."""
     x, previous, placed, pins = origin, None, [], []
     for part in parts:
         x0, y0, x1, _ = part.bbox()
         if previous is not None:
-            x += gap(previous, part)
+            x += (spacing or gap)(previous, part)
         dx = x - x0
         placed.append((part, dx, -y0))
         pins.extend((net, px + dx, py - y0, level) for net, px, py, level in part.pins)

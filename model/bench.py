@@ -86,6 +86,13 @@ def write_ip_deck(folder, env, flat):
     analog = inline_includes((ROOT / "spice/rota_analog.sp").read_text())
     if flat:
         analog = flat_names(analog, "xbuffer")
+
+    # Read the buffer's bias current through an ammeter on IB_BUF, because the devices of an
+    # extracted core are renumbered.
+    core = "xcore VDD VSS PG VA VB VREF VREST IB_AMP IB_BUF rota_core"
+    if core not in analog:
+        raise BenchError("rota_analog.sp has no core instance with the expected nets")
+    analog = analog.replace(core, core.replace("IB_BUF rota_core", "ib_core rota_core") + "\nvib ib_core IB_BUF 0")
     (folder / "rota_analog.sp").write_text(analog)
     deck = f"""* rota model, whole IP frozen on pair 0
 .include {env['SIGNOFF_HEADER']}
@@ -108,7 +115,7 @@ let vref_op = v(xdut.vref)
 let vrest_op = v(xdut.vrest)
 let va_op = v(xdut.va)
 let idd_op = -i(vdd)
-let ib_op = @n.xdut.xcore.xm6.nsg13_lv_pmos[ids]
+let ib_op = v.xdut.vib#branch
 let op_ok = (vref_op gt 0.25) and (vref_op lt 0.35) and (va_op gt 0.5) and (va_op lt 0.95) and (idd_op gt 50e-6) and (idd_op lt 400e-6)
 if op_ok
   echo "operating point vref = $&vref_op"

@@ -11,11 +11,6 @@ xamp VDD VSS VB VA PG IB_AMP rota_core_amp
 * buffer
 xbuffer VDD VSS VREF VOUT VREST IB_BUF EN0 EN1 EN2 EN3 rota_buffer
 
-* wire load estimates of the core's nets, which are not drawn yet
-* The buffer is drawn, and its extracted netlist carries the wiring of its own ports.
-cwire_pg PG VSS 30f
-cwire_vref VREF VSS 40f
-
 * guide the operating point to the running state, pair 0 on
 * The release hysteresis of the start-up defeats gmin and source stepping, and the buffer's
 * driver logic fails plain Newton from zero. The extracted netlist of the buffer drops any

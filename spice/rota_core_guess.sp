@@ -5,8 +5,8 @@
 * so the guess needs both. Names are relative to the instances of rota_analog.
 .nodeset v(vref)=0.300 v(va)={0.645-1.451e-3*dtemp-0.49e-6*dtemp*dtemp}
 + v(vb)={0.644-1.449e-3*dtemp-0.49e-6*dtemp*dtemp} v(pg)={vdd-0.615+1.258e-3*dtemp+2.21e-6*dtemp*dtemp}
-+ v(vrest)=0.300 v(xcore.nq2)={0.590-1.644e-3*dtemp-0.52e-6*dtemp*dtemp} v(xcore.nref)=0.662
-+ v(xcore.nrest)=0.527 v(xcore.s1)={vdd-0.200} v(xcore.s2)={vdd-0.200} v(xcore.s3)={vdd-0.200}
++ v(vrest)=0.300 v(xcore.nq2)={0.590-1.644e-3*dtemp-0.52e-6*dtemp*dtemp} v(xcore.nref)=0.551
++ v(xcore.nrest)=0.551 v(xcore.s1)={vdd-0.200} v(xcore.s2)={vdd-0.200} v(xcore.s3)={vdd-0.200}
 + v(xcore.s4)={vdd-0.200} v(xcore.s5)={vdd-0.201} v(xcore.s6)={vdd-0.201}
 + v(xamp.tail)={0.05*vdd+0.363-0.105e-3*dtemp+0.36e-6*dtemp*dtemp}
 + v(xamp.ndiode)={vdd-0.473+1.193e-3*dtemp+2.19e-6*dtemp*dtemp}
