@@ -42,7 +42,15 @@ build/gmid/nmos_tt.csv: model/gmid.py
 	python3 model/gmid.py build
 
 # Layout
-layout: build/layout/rota_buffer.gds build/layout/rota_core.gds build/layout/rota_core_sim.spice
+LAYOUTS := build/layout/rota_buffer.gds build/layout/rota_core.gds build/layout/rota_core_amp.gds \
+  build/layout/rota_startup.gds
+SIMULATION_NETLISTS := build/layout/rota_core_sim.spice build/layout/rota_core_amp_sim.spice \
+  build/layout/rota_startup_sim.spice
+
+# Extract with every simulation netlist of rota_core.toml unset, because each is made from an extraction.
+EXTRACT := signoff extract signoff/rota_core.toml -D core_netlist= -D amp_netlist= -D startup_netlist=
+
+layout: $(LAYOUTS) $(SIMULATION_NETLISTS)
 
 build/layout/rota_buffer.gds: layout/rota_buffer.py
 	python3 layout/rota_buffer.py $@
@@ -54,12 +62,28 @@ build/layout/rota_core.gds: layout/rota_core.py layout/rota_buffer.py spice/rota
 # Every bench simulates the core from this netlist, Magic's extraction with the shorted dummy
 # HBTs left out and self-heating set as in the schematic.
 build/layout/rota_core_sim.spice: build/layout/rota_core.gds layout/simulation_netlist.py spice/rota_core.sp
-	signoff extract signoff/rota_core.toml rota_core -D core_netlist=
+	$(EXTRACT) rota_core
 	python3 layout/simulation_netlist.py rota_core build/extracted/rota_core.spice $@
 
+# The amplifier's script reads its schematic and draws with the core's router and the buffer's devices.
+build/layout/rota_core_amp.gds: layout/rota_core_amp.py layout/rota_core.py layout/rota_buffer.py spice/rota_core_amp.sp
+	python3 layout/rota_core_amp.py $@
+
+build/layout/rota_core_amp_sim.spice: build/layout/rota_core_amp.gds layout/simulation_netlist.py spice/rota_core_amp.sp
+	$(EXTRACT) rota_core_amp
+	python3 layout/simulation_netlist.py rota_core_amp build/extracted/rota_core_amp.spice $@
+
+# The start-up's script draws its narrow devices itself and takes its HBTs from the kit's cell.
+build/layout/rota_startup.gds: layout/rota_startup.py layout/rota_core.py layout/rota_buffer.py spice/rota_startup.sp
+	python3 layout/rota_startup.py $@
+
+# The start-up keeps its floating resistor bodies, which hold most of its extracted capacitance.
+build/layout/rota_startup_sim.spice: build/layout/rota_startup.gds layout/simulation_netlist.py spice/rota_startup.sp
+	$(EXTRACT) rota_startup
+	python3 layout/simulation_netlist.py --keep-floating rota_startup build/extracted/rota_startup.spice $@
+
 layout-rules: layout
-	python3 layout/rules.py build/layout/rota_buffer.gds
-	python3 layout/rules.py build/layout/rota_core.gds
+	for gds in $(LAYOUTS); do python3 layout/rules.py $$gds || exit 1; done
 
 # Centroids of Q1 and Q2 and of the three PG sources of the drawn core
 layout-matching: build/layout/rota_core.gds
@@ -72,6 +96,8 @@ layout-wiring:
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_buffer.gds doc/rota_buffer_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_core.gds doc/rota_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_core_amp.gds doc/rota_core_amp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_startup.gds doc/rota_startup_layout.png
 
 # Tests and sign-off
 unit-test:
@@ -94,8 +120,8 @@ PLOT_RUN ?= build/signoff/rota
 plots:
 	python3 doc/plots.py $(PLOT_RUN) --out doc
 
-# Every bench at the typical corner, nominal devices, side by side
-BENCHES := rotate startup system tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic flow
+# Every bench at the typical corner, nominal devices, side by side, the longest first
+BENCHES := startup system rotate tempco psrr noise model core_loop buffer_loop handover handover_tail buffer_rotate buffer_step logic flow
 TYPICAL := build/typical
 TYPICAL_JOBS ?= $(shell nproc)
 

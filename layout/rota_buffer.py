@@ -467,12 +467,14 @@ def cmim(device):
 
 
 # Input row of one pair
-def input_strips(a, b):
-    """The A and B fingers of one pair as strips mirrored about the row's centre, with a dummy at each end."""
+def input_strips(a, b, kind="pmos", body=None):
+    """The A and B fingers of one pair as strips mirrored about the row's centre, with a dummy at each end.
+    The body taps go to the common source unless body names another net."""
     fingers = int(a["ng"])
     if fingers % 2 or (b["ng"], b["w"], b["l"], b["s"]) != (a["ng"], a["w"], a["l"], a["s"]):
         raise ValueError(f"{a['name']} and {b['name']} need equal sizes and an even finger count")
     source, finger_width, length = a["s"], a["w"] / fingers, a["l"]
+    body = body or source
 
     # Alternate the drain columns, so that each half of the row holds half of the A and B fingers.
     # The second half is the first in reverse, so its top gate bar is on the other gate.
@@ -487,9 +489,9 @@ def input_strips(a, b):
     name = a["name"].rsplit(".", 1)[0]
     halves = [(columns[start:stop + 1], gates[start:stop]) for start, stop in halves]
     halves += [(cols[::-1], gs[::-1]) for cols, gs in reversed(halves)]
-    strips = [mos_strip(f"{name}.input{index}", "pmos", cols, gs, finger_width, length, source)
+    strips = [mos_strip(f"{name}.input{index}", kind, cols, gs, finger_width, length, body)
               for index, (cols, gs) in enumerate(halves)]
-    dummy = mos_strip(f"{name}.dummy", "pmos", [source, source], [source], finger_width, length, source)
+    dummy = mos_strip(f"{name}.dummy", kind, [source, source], [source], finger_width, length, body)
     return [dummy] + strips + [dummy]
 
 

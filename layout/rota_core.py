@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from rota_buffer import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, PIN_PURPOSE, TEXT_PURPOSE, TRACK_PITCH,
+from rota_buffer import (CONT, METAL1, METAL2, METAL3, METAL4, METAL5, PIN_PURPOSE, TEXT_PURPOSE, TRACK_SPACE,
                          TRACK_WIDTH, VIA1, VIA2, VIA3, VIA4, VIA_SIZE, Part, cmim, extent, gap, mos_strip, pack_tracks, rect,
                          rppd, snap, via_box)
 from rota_buffer import place as buffer_place
@@ -28,7 +28,10 @@ COLLECTOR_Y = 1.14
 DIODE_X = -0.6
 EMITTER_X = 0.6
 RING_Y = -2.88
-LINE_Y = {"VSS": RING_Y, "q2": 1.9, "q1": 2.5}
+LINE_Y = {"VSS": RING_Y, "q2": 1.75, "q1": 2.55}
+LINE_WIDTH = {"VSS": 0.2, "q2": 0.45, "q1": 0.45}
+JOIN_WIDTH = 1.0
+JOIN_X = {"VSS": -1.6, "q2": 0.0, "q1": 1.6}
 
 # Q1 units in the 9 by 9 array, symmetric about both axes so that Q1 and Q2 share one centroid
 Q1_SITES = [(4, 4), (2, 2), (6, 6), (2, 6), (6, 2), (4, 1), (4, 7), (1, 4), (7, 4)]
@@ -48,10 +51,20 @@ CORE_STRINGS = ["xr2a", "xr2b", "xr1", "xr3", "xr4"]
 REST_STRINGS = ["xr3r", "xr4r"]
 DEGENERATION_STRINGS = ["xrs1", "xrs2", "xrs3", "xrs4", "xrs5", "xrs6"]
 
+# Wide lines for the ratio resistors and the diode nets
+# Each string of the core row is linked across the whole row, about 370 um, whatever its unit
+# count. On 0.2 um of Metal3 that is about 165 ohm, 1.3% of R1, which moved the box coefficient
+# by tens of ppm/C in a schematic trial.
+CORE_ROW = 2
+WIDE_TRACK = 1.5
+WIDE_NETS = ["VA", "VB", "NQ2", "NREF", "VREF"]
+
 ROW_GAP = 0.8
 UNIT_GAP = 0.4          # between resistor units, whose heads keep 0.4 um of Metal1 apart
 SPINE_PITCH = 0.7
-EDGE = 2.0
+SPINE_WIDTH = 0.3
+SPINE_SPACE = SPINE_PITCH - SPINE_WIDTH
+VIA_PITCH = 0.42
 
 
 # Schematic
@@ -91,6 +104,11 @@ def strings(devices, prefix):
 def resistor(device):
     return {"name": device["name"], "kind": "rppd", "a": device["nets"][0], "b": device["nets"][1],
             "w": size(device["params"]["w"]), "l": size(device["params"]["l"])}
+
+
+def capacitor(device):
+    return cmim({"name": device["name"], "top": device["nets"][0], "bottom": device["nets"][1],
+                 "w": size(device["params"]["w"]), "l": size(device["params"]["l"])})
 
 
 def dummy_resistor(template, name):
@@ -188,6 +206,29 @@ def stack(part, x, y, first, last):
         part.box(metal, x - 0.3, y - 0.135, x + 0.3, y + 0.135)
 
 
+def hbt_unit(part, x, y, line, npn_box):
+    """One kit npn13G2 unit, base and collector taken to the Metal4 line at height line and the
+    emitter and the substrate ring to the VSS line."""
+    part.reference(NPN, x, y, npn_box)
+
+    # join base and collector, and take them to the line of their net
+    stack(part, x + DIODE_X, y + BASE_Y, 1, 3)
+    stack(part, x + DIODE_X, y + COLLECTOR_Y, 1, 3)
+    low, high = sorted((y + BASE_Y, y + line))
+    part.box(METAL3, x + DIODE_X - 0.1, low - 0.2, x + DIODE_X + 0.1, max(high, y + COLLECTOR_Y) + 0.2)
+    part_via(part, VIA3, x + DIODE_X, y + line)
+
+    # take the emitter down to the VSS line
+    stack(part, x + EMITTER_X, y, 2, 3)
+    part.box(METAL3, x + EMITTER_X - 0.1, y + RING_Y - 0.2, x + EMITTER_X + 0.1, y + 0.2)
+    part_via(part, VIA3, x + EMITTER_X, y + RING_Y)
+
+    # tie the substrate ring under the VSS line
+    for tie in (-2.0, 2.0):
+        part.box(CONT, x + tie - 0.08, y + RING_Y - 0.08, x + tie + 0.08, y + RING_Y + 0.08)
+        stack(part, x + tie, y + RING_Y, 1, 4)
+
+
 def hbt_array(q1, q2, npn_box):
     """The 9 by 9 array of Q1 and Q2 units with a ring of dummies, wired inside on Metal3 to Metal5."""
     part = Block("hbt", "hbt")
@@ -205,39 +246,29 @@ def hbt_array(q1, q2, npn_box):
         y = bottom + row * pitch_y
         for column in range(size_):
             x = left + column * pitch_x
-            part.reference(NPN, x, y, npn_box)
             inner = 0 < row < size_ - 1 and 0 < column < size_ - 1
             net = ("q1" if (column, row) in q1_sites else "q2") if inner else "VSS"
-
-            # join base and collector, and take them to the line of their net
-            stack(part, x + DIODE_X, y + BASE_Y, 1, 3)
-            stack(part, x + DIODE_X, y + COLLECTOR_Y, 1, 3)
-            low, high = sorted((y + BASE_Y, y + LINE_Y[net]))
-            part.box(METAL3, x + DIODE_X - 0.1, low - 0.2, x + DIODE_X + 0.1, max(high, y + COLLECTOR_Y) + 0.2)
-            part_via(part, VIA3, x + DIODE_X, y + LINE_Y[net])
-
-            # take the emitter down to the VSS line
-            stack(part, x + EMITTER_X, y, 2, 3)
-            part.box(METAL3, x + EMITTER_X - 0.1, y + RING_Y - 0.2, x + EMITTER_X + 0.1, y + 0.2)
-            part_via(part, VIA3, x + EMITTER_X, y + RING_Y)
-
-            # tie the substrate ring under the VSS line
-            for tie in (-2.0, 2.0):
-                part.box(CONT, x + tie - 0.08, y + RING_Y - 0.08, x + tie + 0.08, y + RING_Y + 0.08)
-                stack(part, x + tie, y + RING_Y, 1, 4)
+            hbt_unit(part, x, y, LINE_Y[net], npn_box)
         part.box(METAL1, left - 3.15, y + RING_Y - 0.13, right + 3.15, y + RING_Y + 0.13)
         for key, line in LINE_Y.items():
-            part.box(METAL4, left - 3.15, y + line - 0.1, right + 3.15, y + line + 0.1)
+            half = LINE_WIDTH[key] / 2
+            part.box(METAL4, left - 3.15, y + line - half, right + 3.15, y + line + half)
 
     # join the rows on Metal5 over the dummy columns and bring each net out at the top
     top = bottom + (size_ - 1) * pitch_y + 3.58
-    for key, x in (("VSS", left - 1.2), ("q2", left), ("q1", left + 1.2)):
+    # The diode nets join on wide lines, because their wire resistance adds to the
+    # difference of VBE that R1 sees.
+    half = JOIN_WIDTH / 2
+    for key, offset in JOIN_X.items():
+        x = left + offset
         rows = [bottom + row * pitch_y + LINE_Y[key] for row in range(size_)]
-        part.box(METAL5, x - 0.2, min(rows) - 0.2, x + 0.2, top + 1.0)
+        part.box(METAL5, x - half, min(rows) - 0.3, x + half, top + 1.4)
         for y in rows:
-            part_via(part, VIA4, x, y)
-        part_via(part, VIA4, x, top + 0.8)
-        part.box(METAL4, x - 0.15, top + 0.6, x + 0.15, top + 1.0)
+            for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
+                part_via(part, VIA4, x + dx, y)
+        for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
+            part_via(part, VIA4, x + dx, top + 1.0)
+        part.box(METAL4, x - half, top + 0.6, x + half, top + 1.4)
         part.pin(nets[key], x, top + 0.6, "m4")
     return part
 
@@ -273,22 +304,25 @@ def source_rows(devices):
         raise ValueError(f"the PG sources need equal finger counts, found {units}")
     grid = source_grid(units["xm1"])
     rows, count = [], {name: 0 for name in PG_SOURCES}
-    for names in grid:
+    for row_index, names in enumerate(grid):
         row = []
         for name in names:
             part = mos(by_name[name], SOURCE_FINGERS, f"{name}.unit{count[name]}")
             part.cell = SOURCE_CELL
             count[name] += 1
             row.append(part)
-        rows.append(row)
+
+        # end each row with a dummy unit on VDD, drawn apart from the unit cell so that the
+        # matching check does not count it
+        dummy = dict(by_name["xm1"], nets=["VDD", "VDD", "VDD", "VDD"])
+        rows.append([mos(dummy, SOURCE_FINGERS, f"xm1.dummy{row_index}a")] + row
+                    + [mos(dummy, SOURCE_FINGERS, f"xm1.dummy{row_index}b")])
     return rows
 
 
 def floorplan(devices, npn_box):
     by_name = {d["name"]: d for d in devices}
-    capacitors = [cmim({"name": d["name"], "top": d["nets"][0], "bottom": d["nets"][1],
-                        "w": size(d["params"]["w"]), "l": size(d["params"]["l"])})
-                  for d in devices if d["model"] == "cap_cmim"]
+    capacitors = [capacitor(d) for d in devices if d["model"] == "cap_cmim"]
     q1 = [d for d in devices if d["name"].startswith("xq1")]
     q2 = [d for d in devices if d["name"].startswith("xq2")]
     bias = [mos(by_name[name]) for name in ("xm4", "xm5", "xm6")]
@@ -317,7 +351,7 @@ def place(parts, origin):
 
 
 # Routing
-def choose_spines(row_pins, blocked):
+def choose_spines(row_pins, blocked, widths):
     """A Metal4 spine for every net with pins in more than one row, near its pins and clear of
     other spines, of Metal4 pins and of blocked spans."""
     spans = {}
@@ -333,27 +367,32 @@ def choose_spines(row_pins, blocked):
         xs = [x for index in range(low, high + 1) for name, x, _, _ in row_pins[index] if name == net]
         centre = sorted(xs)[len(xs) // 2]
         m4 = [x for index in range(low, high + 1) for _, x, _, level in row_pins[index] if level == "m4"]
+        half = widths.get(net, SPINE_WIDTH) / 2
         for step in range(20000):
             x = snap(centre + (step + 1) // 2 * (1 if step % 2 else -1) * 0.35)
             if not low_x <= x <= high_x:
                 continue
-            if any(abs(x - other) < SPINE_PITCH and not (high < a or low > b) for other, a, b in placed):
+            if any(abs(x - other) < SPINE_SPACE + half + other_half and not (high < a or low > b)
+                   for other, a, b, other_half in placed):
                 continue
-            if any(abs(x - other) < SPINE_PITCH for other in m4):
+            if any(abs(x - other) < SPINE_PITCH - SPINE_WIDTH / 2 + half for other in m4):
                 continue
-            if any(a - SPINE_PITCH < x < b + SPINE_PITCH for row, a, b in blocked if low < row <= high):
+            margin = SPINE_PITCH - SPINE_WIDTH / 2 + half
+            if any(a - margin < x < b + margin for row, a, b in blocked if low < row <= high):
                 continue
             break
         else:
             raise RuntimeError(f"no room for the spine of {net}")
-        placed.append((x, low, high))
+        placed.append((x, low, high, half))
         spine_x[net] = x
     return spine_x
 
 
-def route(rows):
+def route(rows, widths=None):
     """Place the rows one above the other, each centred on the widest, and give every net a
-    track in the channel above each row that it reaches and a spine across its rows."""
+    track in the channel above each row that it reaches and a spine across its rows. widths
+    gives the nets whose tracks and spines are wider than the least."""
+    widths = widths or {}
     width = max(place(row, 0.0)["right"] for row in rows)
 
     # centre every row on the widest
@@ -364,7 +403,7 @@ def route(rows):
     row_pins = [row["pins"] for row in placed]
     blocked = [(index, part.bbox()[0] + dx, part.bbox()[2] + dx)
                for index, row in enumerate(placed) for part, dx, _ in row["parts"] if part.kind == "hbt"]
-    spine_x = choose_spines(row_pins, blocked)
+    spine_x = choose_spines(row_pins, blocked, widths)
 
     # stack the rows and pack each channel's tracks
     y, plan = 0.0, []
@@ -373,12 +412,34 @@ def route(rows):
         for net, x, _, _ in row["pins"]:
             xs.setdefault(net, []).append(x)
         intervals = {net: extent(values, spine_x.get(net)) for net, values in xs.items()}
+
+        # reach past both edges of a wide spine, so that its vias sit inside the track
+        for net in intervals:
+            if net in spine_x:
+                reach = widths.get(net, SPINE_WIDTH) / 2 + 0.1
+                low, high = intervals[net]
+                intervals[net] = (min(low, spine_x[net] - reach), max(high, spine_x[net] + reach))
         assigned, count = pack_tracks(intervals)
+        track_widths = [max([widths.get(net, TRACK_WIDTH) for net, k in assigned.items() if k == track])
+                        for track in range(count)]
         channel = y + row["height"] + ROW_GAP
-        tracks = {net: channel + 0.3 + track * TRACK_PITCH for net, track in assigned.items()}
-        plan.append({"y": y, "tracks": tracks, "intervals": intervals})
-        y = channel + 0.3 + count * TRACK_PITCH + ROW_GAP
+        centres, edge = [], channel + 0.3 - TRACK_WIDTH / 2
+        for width in track_widths:
+            centres.append(snap(edge + width / 2))
+            edge += width + TRACK_SPACE
+        tracks = {net: centres[track] for net, track in assigned.items()}
+        plan.append({"y": y, "tracks": tracks, "intervals": intervals, "widths": widths})
+        y = edge + TRACK_WIDTH / 2 + ROW_GAP
     return placed, plan, spine_x
+
+
+def via_grid(cell, layer, x, y, width, height):
+    """Vias on a pitch of 0.42 um over the crossing of two lines, one where the lines are narrow."""
+    columns = max(1, int((width - VIA_SIZE - 0.1) / VIA_PITCH) + 1)
+    rows = max(1, int((height - VIA_SIZE - 0.1) / VIA_PITCH) + 1)
+    for column in range(columns):
+        for row in range(rows):
+            via_box(cell, layer, x + (column - (columns - 1) / 2) * VIA_PITCH, y + (row - (rows - 1) / 2) * VIA_PITCH)
 
 
 def draw(placed, plan, spine_x, library_cells, top=TOP, ports=PORTS):
@@ -404,16 +465,21 @@ def draw(placed, plan, spine_x, library_cells, top=TOP, ports=PORTS):
             strap, via, half = (METAL2, VIA2, 0.1) if level == "m2" else (METAL4, VIA3, 0.15)
             rect(cell, strap, px - half, min(py, ty - 0.145), px + half, max(py + 0.3, ty + 0.145))
             via_box(cell, via, px, ty)
+        widths = channel.get("widths", {})
         for net, (low, high) in channel["intervals"].items():
             ty = channel["tracks"][net]
-            rect(cell, METAL3, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
+            width = widths.get(net, TRACK_WIDTH)
+            rect(cell, METAL3, low, ty - width / 2, high, ty + width / 2)
             if net in spine_x:
-                via_box(cell, VIA3, spine_x[net], ty)
-                spans.setdefault(net, []).append(ty)
+                via_grid(cell, VIA3, spine_x[net], ty, widths.get(net, SPINE_WIDTH), width)
+                spans.setdefault(net, []).append((ty, width))
 
     # draw the spines
     for net, x in spine_x.items():
-        rect(cell, METAL4, x - 0.15, min(spans[net]) - 0.3, x + 0.15, max(spans[net]) + 0.3)
+        half = plan[0].get("widths", {}).get(net, SPINE_WIDTH) / 2
+        low = min(ty - width / 2 for ty, width in spans[net])
+        high = max(ty + width / 2 for ty, width in spans[net])
+        rect(cell, METAL4, x - half, low - 0.2, x + half, high + 0.2)
 
     # label the ports on their spines, or else on their first track
     for net in ports:
@@ -436,6 +502,17 @@ def kit_cells():
     return [npn] + list(npn.dependencies(True))
 
 
+def write(target, cells, rows, spines):
+    """Write the cells, the top cell first, and report its size."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for cell in cells:
+        library.add(cell)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(target)
+    (left, bottom), (right, upper) = cells[0].bounding_box()
+    print(f"wrote {target}: {rows} rows, {spines} spines, {right - left:.1f} x {upper - bottom:.1f} um")
+
+
 def main(target):
     devices = read_schematic()
     cells = kit_cells()
@@ -444,7 +521,10 @@ def main(target):
     library_cells = {c.name: c for c in cells}
 
     # one cell for every PG source unit, so that the matching check finds them
-    placed, plan, spine_x = route(floorplan(devices, (x0, y0, x1, y1)))
+    rows = floorplan(devices, (x0, y0, x1, y1))
+    widths = {net: WIDE_TRACK for net, _, _, _ in (pin for part in rows[CORE_ROW] for pin in part.pins)}
+    widths.update((net, WIDE_TRACK) for net in WIDE_NETS)
+    placed, plan, spine_x = route(rows, widths)
     unit = next(part for row in placed for part, _, _ in row["parts"] if getattr(part, "cell", None))
     source = gdstk.Cell(SOURCE_CELL)
     for layer, a, b, c, d in unit.shapes:
@@ -452,13 +532,7 @@ def main(target):
     library_cells[SOURCE_CELL] = source
     top = draw(placed, plan, spine_x, library_cells)
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for c in [top, source] + cells:
-        library.add(c)
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(target)
-    (left, bottom), (right, upper) = top.bounding_box()
-    print(f"wrote {target}: {len(placed)} rows, {right - left:.1f} x {upper - bottom:.1f} um")
+    write(target, [top, source] + cells, len(placed), len(spine_x))
 
 
 if __name__ == "__main__":

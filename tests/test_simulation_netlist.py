@@ -46,6 +46,12 @@ def test_floating_bodies_merged_into_vss():
     assert "Rfloat" not in netlist and "net_body" not in netlist
 
 
+def test_floating_bodies_kept_on_request():
+    netlist, _, kept, floating, merged = simulation_netlist.simulation_netlist(EXTRACTION, merge=False)
+    assert (kept, floating, merged) == (2, 0, 0)
+    assert "Cw2 net_body VSS 8e-16" in netlist and "Cw3 net_body net_other 3e-17" in netlist
+    assert "Rfloat0 net_body 0 1e15" in netlist and "Rfloat1 net_other 0 1e15" in netlist
+
 def test_cell_without_hbt_passes_through():
     text = EXTRACTION.replace("npn13g2", "pnpmpa")
     netlist, dropped, kept, _, _ = simulation_netlist.simulation_netlist(text)

@@ -1,10 +1,14 @@
-# rota_buffer layout
+# Layout
+
+Two blocks of rota are drawn, the buffer and the core. Each has a gdstk script that writes its GDS under build/layout/, and each GDS is checked by signoff (the kit's DRC, LVS and extraction) and by the project's own rule script. The start-up and the core amplifier are not drawn yet.
+
+## rota_buffer
 
 The buffer is drawn by layout/rota_buffer.py, a gdstk script that writes build/layout/rota_buffer.gds. Every transistor, rppd resistor and MIM capacitor is drawn by the script itself, after the kit's own cells, and each net is wired on tracks that the script assigns. The cell measures 301.7 um by 195.2 um (58,900 um2).
 
 ![rota_buffer](../doc/rota_buffer_layout.png)
 
-## Floorplan
+### Floorplan
 
 Each pair has a tile of its own, which holds its input devices, its switches and its driver. The four tiles stand side by side above the amplifier, and tiles 1 to 3 are copies of tile 0 moved by one tile pitch (72.2 um), so every pair net of one pair has exactly the same shapes and neighbours as that of another. From the bottom up, the cell holds the following rows.
 
@@ -18,7 +22,7 @@ Each pair has a tile of its own, which holds its input devices, its switches and
 
 The A and B input devices of a pair are split into two strips of eight fingers each, the second strip a mirror of the first, so that each side of the pair has half its fingers in each strip and both sides share a centroid. The driver is two rows away from the input strips, with the switch row between them. The load and dump ramps of a driver carry the same drawn length, and so do the two drains and the two gates of a pair: the script routes, pads the shorter net of each couple and routes again until they agree within 0.5 um.
 
-## Wiring
+### Wiring
 
 Every terminal is led straight up on Metal2 (Metal4 for the capacitor plates) into the channel above its row, where its net has a Metal3 track. A net that reaches more than one row also has a vertical Metal4 spine. The spines of the nets that every tile shares (supplies, bias, DA, DB, FB, INP, VREST) run in a column on the left of the cell, and a VSS spine runs up every tile boundary, between the gate lines of neighbouring pairs. Every port is labelled in the top cell, on its spine or, for a net on one channel only, on its track.
 
@@ -40,11 +44,11 @@ In each channel the tracks are packed class by class, and a Metal3 track on VSS 
 
 Each PMOS strip has its own NWell with a tap on its left end, and each NMOS strip has a substrate tap on its left end. A strip longer than 15 um also gets a tap row along its lower edge, to keep every diffusion within 20 um of a tie.
 
-## Sizes
+### Sizes
 
 The sizes are held in the table SUBCIRCUITS at the top of layout/rota_buffer.py, one line for each device line of spice/rota_buffer.sp, in the same order. To follow a change of the schematic, you edit the matching line (w, l and ng of a transistor, w and l of a resistor or capacitor). A transistor's finger width is w over ng. A new device needs a new line in its subcircuit's table, and a new instance of a subcircuit needs a line with its nets.
 
-## Commands
+### Commands
 
 | Command | Result |
 | --- | --- |
@@ -54,7 +58,7 @@ The sizes are held in the table SUBCIRCUITS at the top of layout/rota_buffer.py,
 | `make layout-wiring` | Runs layout/wiring.py on the netlist of the last rota_buffer sign-off run and holds the wiring of each pair net class within 5% |
 | `make layout-picture` | Redraws doc/rota_buffer_layout.png with KLayout ($PYTHON_EXE) |
 
-## Results
+### Results
 
 These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex`, `make layout-wiring` and `make layout-rules` on the drawn cell.
 
@@ -68,6 +72,55 @@ These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex
 | Wiring of the load and dump ramps, extracted | gl0 to gl3 26.13 fF, gd0 to gd3 25.38 fF |
 | LU.b, own script | Farthest N+ from a substrate tie 8.0 um (limit 20 um) |
 | Wide-metal spacing, own script | No violation |
+
+## rota_core
+
+The core is drawn by layout/rota_core.py, which reads the device lines of spice/rota_core.sp and the kit's own npn13G2 cell from sg13g2_pr.gds at build time (the cell is never committed). The rppd resistors, the PMOS sources and the MIM capacitors are drawn with the buffer's device drawings. The cell measures 429.2 um by 393.6 um (168,900 um2).
+
+![rota_core](../doc/rota_core_layout.png)
+
+### Floorplan
+
+| Row | Contents |
+| --- | --- |
+| 1, 2 | C_REF as eight 70 by 70 um MIM units, and the 50 by 50 um rest capacitor |
+| 3 | R1, both R2 strings, R3 and R4, 176 units of 1 by 5.275 um and one dummy in the middle, with a dummy at each end |
+| 4 | The six degeneration resistors (39 units of 1 by 34.94 um) and the rest copy (35 units of 1 by 30.24 um), each group with a dummy at each end |
+| 5 | The three bias sources xm4 to xm6, four fingers each |
+| 6 to 8 | The three PG sources, 11 units of two fingers each, one unit of each source in every column, with a dummy unit on VDD at each end of a row |
+| 9 | The HBT array, 9 by 9 units with a ring of 40 dummies |
+
+Every resistor is a string of straight units of one width, typed into the schematic by spice/units.py. The units of a row are ordered so that every string has its first moment about the row's centre at zero, and so its centroid on the centre: the units are first spread evenly and then nearby units are swapped, by a seeded search, until every moment is zero. A row of even length with a string of odd count gets a dummy in its middle, because it cannot balance otherwise. R1, R2, R3 and R4 share one unit, so the ratios that set VREF and its slope are unit counts (R3/R2 = 19/66, R3/R1 = 19/9).
+
+The PG source grid has three rows of 11 columns. Each column holds one unit of each source, so the three share an x centroid, and each source has as many units in the top row as in the bottom row, so they share a y centroid. With 11 columns no mirror-symmetric grid can do both. Every PG unit is a reference to one cell, rota_core_source, so that the matching check can find it.
+
+In the HBT array Q1 takes nine sites symmetric about both axes (the centre, four on the diagonals two sites out and four on the axes three sites out), and Q2 takes the other 72. The kit's cells abut on their substrate rings, which form one grid of ties, contacted under a VSS line in every row. In each unit, base and collector are joined on Metal3 and taken to the line of their net on Metal4, and the emitter is taken down to the VSS line. The rows join on Metal5 over the left dummy column.
+
+### Wiring
+
+The wiring follows the buffer's: every terminal is led up on Metal2 into a Metal3 track in the channel above its row, and a net that reaches more than one row has a Metal4 spine. The spines avoid the HBT array. Every net of the resistor row, and VA, VB, NQ2, NREF and VREF, has a 1.5 um track and spine, because each string is linked across the whole row (about 370 um whatever its unit count). On 0.2 um of Metal3 that was about 165 ohm for each string, 1.3% of R1. With 1.5 um it is about 22 ohm, and NQ2 carries about 26 ohm more. The diode lines of the array are 0.45 um wide and their Metal5 joins 1 um wide.
+
+### Simulation netlist
+
+signoff's extraction of the core is C only. Every bench simulates it through build/layout/rota_core_sim.spice, which layout/simulation_netlist.py writes from Magic's netlist: it leaves out the 40 shorted dummy HBTs, which stall every operating point, puts the schematic's selft=0 on the other 81 units, and merges into VSS the floating net that Magic writes for the body of every rppd unit. The design notes Core: shorted dummy HBTs stall the operating point and Core: floating resistor bodies slow every time step give the reasons and the runs. signoff checks the netlist against the schematic and against Magic's capacitance in every run.
+
+The wire resistance is not in the netlist. A schematic trial with the estimated resistances above in series with each string (48 ohm on R1, 22 ohm on the others) lowered the box coefficient of the core_tempco bench by 4.8 ppm/C at tt and 1.2 V and by 4.4 ppm/C at slow_cold and 1.32 V, so the signed-off figures are the higher ones. Magic's rc extraction of the core held resistors of 0.6 to 170 MOhm inside VA, VB, NREF and VSS, which no drawn wire has, so it is not used.
+
+### Matching check
+
+layout/matching.py reads the core's GDS back, finds the nets from the drawn metal and vias and the port labels, and groups the HBT units by the net of their collector and the PG units by the net of their drain. It prints the distance between the centroids of Q1 and Q2 and the largest distance between the centroids of the three PG sources, and fails when either exceeds 0.1 um, about a sixtieth of the HBT pitch. One Q1 unit swapped with its Q2 neighbour moves the centroids 0.79 um apart. It exits with 2 when the GDS is missing or cannot be read, or when the groups are not as drawn (for example a unit wired to no diode net). The resistor rows are not checked by it.
+
+    python3 layout/matching.py build/layout/rota_core.gds
+
+### Commands
+
+| Command | Result |
+| --- | --- |
+| `make layout` | Writes build/layout/rota_core.gds and build/layout/rota_core_sim.spice |
+| `signoff run signoff/rota_core.toml --only drc,lvs,pex` | Kit DRC, LVS and extraction of the drawn core |
+| `make layout-matching` | Runs layout/matching.py on the drawn core |
+| `make layout-rules` | Runs layout/rules.py on both drawn cells |
+| `make layout-picture` | Redraws doc/rota_buffer_layout.png and doc/rota_core_layout.png |
 
 ## Own rule script
 
