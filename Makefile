@@ -96,8 +96,8 @@ layout-wiring:
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_buffer.gds doc/rota_buffer_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/rota_core.gds doc/rota_core_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/rota_core_amp.gds doc/rota_core_amp_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/rota_startup.gds doc/rota_startup_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_core_amp.gds doc/rota_core_amp_layout.png 450
+	$(PYTHON_EXE) layout/picture.py build/layout/rota_startup.gds doc/rota_startup_layout.png 450
 
 # Tests and sign-off
 unit-test:

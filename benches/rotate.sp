@@ -36,9 +36,12 @@ cload vout 0 5p
 + v(xdut.xin_sel1.net1)={vdd} v(xdut.xin_sel0.net1)={vdd} v(xdut.xout0.net1)={vdd} v(xdut.xout1.net1)={vdd}
 + v(xdut.xout2.net1)={vdd} v(xdut.xout3.net1)={vdd} v(xdut.en1)=0 v(xdut.en2)=0 v(xdut.en3)=0
 
-* keep the default solver
-* KLU ran this bench 13% faster, but the operating points of fast_hot samples 4 and 5 then
-* failed source stepping.
+* factor with KLU
+* With the schematic core, KLU failed the operating points of fast_hot samples 4 and 5. On the
+* extracted blocks all 48 operating points converged with it, and a run at tt gave the same
+* figures as the default solver in a quarter less time. KLU breaks .noise, which this deck does
+* not run.
+.options klu
 
 .control
 save v(vout) v(xdut.xanalog.vref) v(xdut.xanalog.va) i(vdd)

@@ -286,7 +286,9 @@ the measured reference and the extracted runs, and found T1 to T10.
    * - T4
      - The rest copy of R4 was not resized with R4, so NREST sat above VA at
        fast_hot_low.
-     - xr4r is 53.4 um, R4 times the current ratio.
+     - The rest copy repeats the counts of R3 and R4 on units of 5.5 times
+       a core unit (since the core was drawn, 16 and 19 units of 1 by
+       30.24 um).
      - The crossings run prints VA, NREF and NREST: 559.3, 526.6 and
        516.6 mV at fast_hot_low, as the characterisation document records.
    * - T5
@@ -444,3 +446,85 @@ by 44 um. The answers give the figures of the design as now.
      - As now, the static parts keep 9.1 to 12.4% of the buffer's flicker
        power on the extracted buffer.
      - Row flicker_reduction and the static share of the model bench.
+
+Review of the drawn core
+------------------------
+
+A fourth review read the first drawn core against its layout requirements:
+the layout script, the schematic recast into units, the simulation netlist
+and the matching check. It rebuilt the GDS, ran the matching check, the own
+rule script, the planted unit swap on a copy and one core_tempco run, and it
+ran schematic trials of its own with estimated wire resistances. It ran no
+DRC, LVS or whole configuration. C1 to C9 are its findings, and the answers
+give the design as now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - C1
+     - Serious. Each resistor string was linked across the whole 430 um row
+       on 0.2 um of Metal3, about 165 ohm a string whatever its count, and
+       NQ2 added 157 ohm in series with R1. A schematic trial with those
+       resistances moved the box coefficient by tens of ppm/C, and the C-only
+       extraction never saw it.
+     - Every net of the resistor row and VA, VB, NQ2, NREF and VREF have
+       1.5 um tracks and spines, about 22 ohm a string. The same trial with
+       the resistances as now lowers the coefficient by about 4.5 ppm/C, so
+       the signed-off figure is the higher one. The design note Core: wire
+       resistance of the interleaved strings gives the runs.
+     - Row core_tempco on the extracted core, and the trial in the design
+       note.
+   * - C2
+     - The rows of PG sources had no dummies at their ends.
+     - Each row ends in a dummy unit on VDD at each side, drawn apart from
+       the unit cell so that the matching check does not count it.
+     - DRC and LVS of rota_core.toml.
+   * - C3
+     - The resistor interleave is balanced (every first moment zero, no
+       clusters), but no check reads it back from the GDS.
+     - Not fixed. The matching check reads the HBT array and the PG sources
+       only, and the layout guide says so.
+     - The interleave search refuses any order whose moments are not zero.
+   * - C4
+     - The rest unit is 5.5 core units only with the heads counted, so
+       VREST drifts by about 0.9 mV against VREF over temperature.
+     - None. VREST only holds the resting gates, and the hand-over spike and
+       ripple rows cover its effect.
+     - Rows handover_spike and ripple.
+   * - C5
+     - The netlist reductions are sound, but nothing backs the body merge
+       with a run at the new R4.
+     - The psrr bench gave the same figure on Magic's netlist and on the
+       merged one at R4 of 14 units (design note Core: floating resistor
+       bodies slow every time step).
+     - Row psrr on the merged netlist.
+   * - C6
+     - With R4 of 16 units NREF sits 8 mV under VA at fast_hot_low, and
+       mismatch can put it above VA. The whole IP's 43.5 dB at slow_cold is
+       under the core's 44 dB share.
+     - The loss above VA grows with the excess (42.7 dB with 17 units), so
+       a crossing costs a fraction of a dB. The core's share is not met at
+       slow_cold, while the whole IP keeps 43.4 dB. The psrr row has no
+       mismatch run.
+     - Row psrr at every corner and the crossings run.
+   * - C7
+     - The planted unit swap rebuilds only the GDS, not the simulation
+       netlist.
+     - None needed, because the matching check reads the GDS.
+     - Fault core_q1_unit_swapped.
+   * - C8
+     - rota_analog lost its wire estimates while the amplifier and the
+       start-up were still schematics.
+     - Every block is now drawn, so every link is in an extraction.
+     - Every bench of rota.toml.
+   * - C9
+     - Coupling into VREF and the balance of VA against VB were read from
+       the extraction and need no change.
+     - None needed.
+     - Row psrr.
+

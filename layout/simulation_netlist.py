@@ -5,6 +5,68 @@ import sys
 from pathlib import Path
 
 HBT = "npn13g2"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"cannot read the value {text}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def merge_fingers(lines):
+    """The MOS lines with every set of parallel fingers written as one device of their total width.
+
+    Magic writes each finger as a device of its own, 66 for the three PG sources of the core and 64
+    for the amplifier's input pair, where the schematic has one device with ng. Each PSP instance
+    costs about as much in every Newton step as a whole device, and the split fingers made a rotate
+    run at tt take 137 s against 105 s merged. Fingers are parallel when they share gate, bulk,
+    length and the two nets of their diffusions in either order. The merged device carries the sum
+    of their widths, their count as ng and the junction areas and perimeters of each net. A shorted
+    dummy is left out, as LVS drops it."""
+    groups, merged, result = {}, 0, []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[5].lower() not in MOS:
+            result.append(line)
+            continue
+        drain, gate, source, bulk = words[1:5]
+        if len({drain, gate, source, bulk}) == 1:
+            continue
+        values = dict(word.split("=", 1) for word in words[6:])
+        if set(values) - {"ad", "as", "pd", "ps", "w", "l", "ng", "pre_layout"}:
+            raise ValueError(f"cannot merge the device: {line}")
+        key = (frozenset((drain, source)), gate, bulk, words[5], values["l"])
+        if key not in groups:
+            groups[key] = {"nets": (drain, gate, source, bulk), "area": {drain: 0.0, source: 0.0},
+                           "perimeter": {drain: 0.0, source: 0.0}, "w": 0.0, "ng": 0}
+            result.append(key)
+        group = groups[key]
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] += number(values.get(area, "0"))
+            group["perimeter"][net] += number(values.get(perimeter, "0"))
+        group["w"] += number(values["w"])
+        group["ng"] += int(values.get("ng", "1"))
+        merged += 1
+
+    # write each group where its first finger stood
+    lines = []
+    for index, item in enumerate(result):
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        group = groups[item]
+        drain, gate, source, bulk = group["nets"]
+        area, perimeter = group["area"], group["perimeter"]
+        if drain == source:
+            area = {drain: area[drain] / 2}
+            perimeter = {drain: perimeter[drain] / 2}
+        lines.append(f"Xfingers{index} {drain} {gate} {source} {bulk} {item[3]} ad={area[drain]:.6g} "
+                     f"pd={perimeter[drain]:.6g} as={area[source]:.6g} ps={perimeter[source]:.6g} "
+                     f"w={group['w']:.6g} l={item[4]} ng={group['ng']} pre_layout=0")
+    return lines, merged, len(groups)
 
 
 def simulation_netlist(text, merge=True):
@@ -44,18 +106,20 @@ def simulation_netlist(text, merge=True):
                 continue
             line = " ".join([words[0]] + nets + [words[3]])
         result.append(line)
-    return "\n".join(result) + "\n", dropped, kept, len(floating), merged
+    result, fingers, devices = merge_fingers(result)
+    return "\n".join(result) + "\n", dropped, kept, len(floating), merged, (fingers, devices)
 
 
 def main(cell, source, target, merge=True):
     text = Path(source).read_text()
     if not re.search(rf"^\.subckt {cell}\b", text, re.M):
         raise SystemExit(f"simulation_netlist: {source} holds no {cell} subcircuit")
-    netlist, dropped, kept, floating, merged = simulation_netlist(text, merge)
+    netlist, dropped, kept, floating, merged, (fingers, devices) = simulation_netlist(text, merge)
     Path(target).write_text(f"* {cell} for simulation, written by layout/simulation_netlist.py from Magic's extraction\n"
                             + netlist)
     bodies = f"{floating} floating nets merged into VSS with {merged} capacitors" if merge else "floating nets kept"
-    print(f"simulation_netlist: wrote {target}: {kept} HBT units with selft=0, {dropped} shorted dummies left out, {bodies}")
+    print(f"simulation_netlist: wrote {target}: {kept} HBT units with selft=0, {dropped} shorted dummies left out, "
+          f"{bodies}, {fingers} MOS fingers merged into {devices} devices")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Layout
 
-Two blocks of rota are drawn, the buffer and the core. Each has a gdstk script that writes its GDS under build/layout/, and each GDS is checked by signoff (the kit's DRC, LVS and extraction) and by the project's own rule script. The start-up and the core amplifier are not drawn yet.
+Every analog block of rota is drawn: the buffer, the core, the core amplifier and the start-up. Each has a gdstk script that writes its GDS under build/layout/, and each GDS is checked by signoff (the kit's DRC, LVS and extraction) and by the project's own rule script. The core, its amplifier and the start-up share one way of wiring, the row router of layout/rota_core.py, and every script draws its devices with the buffer's device drawings.
 
 ## rota_buffer
 
@@ -116,11 +116,42 @@ layout/matching.py reads the core's GDS back, finds the nets from the drawn meta
 
 | Command | Result |
 | --- | --- |
-| `make layout` | Writes build/layout/rota_core.gds and build/layout/rota_core_sim.spice |
-| `signoff run signoff/rota_core.toml --only drc,lvs,pex` | Kit DRC, LVS and extraction of the drawn core |
+| `make layout` | Writes the GDS of every block and the simulation netlists of the core, its amplifier and the start-up |
+| `signoff run signoff/rota_core.toml --only drc,lvs,pex` | Kit DRC, LVS and extraction of the core, its amplifier and the start-up |
 | `make layout-matching` | Runs layout/matching.py on the drawn core |
-| `make layout-rules` | Runs layout/rules.py on both drawn cells |
-| `make layout-picture` | Redraws doc/rota_buffer_layout.png and doc/rota_core_layout.png |
+| `make layout-rules` | Runs layout/rules.py on every drawn cell |
+| `make layout-picture` | Redraws the picture of every drawn cell in doc/ |
+
+## rota_core_amp
+
+The core amplifier is drawn by layout/rota_core_amp.py, which reads spice/rota_core_amp.sp. The cell measures 116.7 um by 176.8 um (20,628 um2). From the bottom up, it holds the following rows.
+
+| Row | Contents |
+| --- | --- |
+| 1 | The Miller capacitor as two 44.5 by 89 um plates in parallel, because MIM.g limits the area of one MIM, and the two zero-resistor units between dummies |
+| 2 | The load degeneration units in the order xrl3, xrl4, xrl4, xrl3 between dummies, the mirror load in the same order as four-finger units, and the second stage |
+| 3 to 6 | The input pair in strips of two fingers, one finger of each side a strip, with a dummy at each end of every row |
+| 7 | The tail, the bias diode and the second stage's current source |
+
+Rows 5 and 6 repeat rows 3 and 4 turned by half a turn, so that xm1 and xm2 share one centroid. Every NMOS strip has a substrate tap on its left end and every PMOS strip an NWell tap of its own.
+
+![rota_core_amp](../doc/rota_core_amp_layout.png)
+
+## rota_startup
+
+The start-up is drawn by layout/rota_startup.py, which reads spice/rota_startup.sp. The cell measures 98.6 um by 164.4 um (16,206 um2). From the bottom up, it holds the following rows.
+
+| Row | Contents |
+| --- | --- |
+| 1 | The 26 um MIM capacitor on INJ and the four npn13G2 units of NQB, side by side on their abutted substrate rings |
+| 2 | The 52 rppd units of R_SB, R_P and R_B, 0.5 um wide and about 93.3 um long |
+| 3 | The NMOS devices: the bias mirror, the release devices, the injectors and the comparator pair |
+| 4 | The PMOS devices: the replica source on PG, the PG mirrors, the release switch and the comparator load |
+| 5 | The weak pull-up stack |
+
+All four HBT units are active, each wired like a unit of the core's array. A device narrower than a contact (0.15, 0.2 and 0.25 um) is drawn w wide under its gate, and its diffusion widens to 0.3 um around each contact, 0.1 um clear of the gate. The six devices of the weak stack share one diffusion, and their inner nodes carry no contact. The simulation netlist keeps the floating resistor bodies that Magic writes (design note Layout: the start-up's resistor bodies hold most of its capacitance).
+
+![rota_startup](../doc/rota_startup_layout.png)
 
 ## Own rule script
 
