@@ -44,8 +44,8 @@ build/gmid/nmos_tt.csv: model/gmid.py
 # Layout
 LAYOUTS := build/layout/rota_buffer.gds build/layout/rota_core.gds build/layout/rota_core_amp.gds \
   build/layout/rota_startup.gds
-SIMULATION_NETLISTS := build/layout/rota_core_sim.spice build/layout/rota_core_amp_sim.spice \
-  build/layout/rota_startup_sim.spice
+SIMULATION_NETLISTS := build/layout/rota_buffer_sim.spice build/layout/rota_core_sim.spice \
+  build/layout/rota_core_amp_sim.spice build/layout/rota_startup_sim.spice
 
 # Extract with every simulation netlist of rota_core.toml unset, because each is made from an extraction.
 EXTRACT := signoff extract signoff/rota_core.toml -D core_netlist= -D amp_netlist= -D startup_netlist=
@@ -54,6 +54,11 @@ layout: $(LAYOUTS) $(SIMULATION_NETLISTS)
 
 build/layout/rota_buffer.gds: layout/rota_buffer.py
 	python3 layout/rota_buffer.py $@
+
+# The buffer keeps its few floating resistor bodies and only has its MOS fingers merged.
+build/layout/rota_buffer_sim.spice: build/layout/rota_buffer.gds layout/simulation_netlist.py spice/rota_buffer.sp
+	signoff extract signoff/rota_buffer.toml rota_buffer -D buffer_netlist=
+	python3 layout/simulation_netlist.py --keep-floating rota_buffer build/extracted/rota_buffer.spice $@
 
 # The core's script reads its schematic and the kit's npn13G2 cell, and draws with the buffer's devices.
 build/layout/rota_core.gds: layout/rota_core.py layout/rota_buffer.py spice/rota_core.sp
@@ -107,10 +112,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Run the drawn blocks' configurations beside the whole IP's, whose last long runs leave cores idle,
+# and print their logs after it. The target fails after all three when any of them fails.
 signoff: all
-	signoff run signoff/rota.toml
-	signoff run signoff/rota_buffer.toml
-	signoff run signoff/rota_core.toml
+	@signoff run signoff/rota_buffer.toml > build/signoff_rota_buffer.log 2>&1 & buffer=$$!; \
+	signoff run signoff/rota_core.toml > build/signoff_rota_core.log 2>&1 & core=$$!; \
+	signoff run signoff/rota.toml; status=$$?; \
+	wait $$buffer || status=1; cat build/signoff_rota_buffer.log; \
+	wait $$core || status=1; cat build/signoff_rota_core.log; \
+	exit $$status
 
 test: all unit-test layout-rules layout-matching pending signoff layout-wiring
 

@@ -27,14 +27,14 @@ cload vout 0 5p
 .control
 save v(vout) i(vdd)
 
-* run to 40 us with the trtol of a plain deck
-* The XSPICE bridges lower trtol to 1. At tt a trtol of 4 cut a 40 us run from 402 s to 285 s,
-* and the settle time and the current stayed equal. On the 60 us records of the three corners,
-* the settle time measured at 40 us stayed equal as well. A start-up that has not settled
-* 1 us before the end of the record voids the figure, so this record is stricter than the
-* 50 us of the specification.
+* run to 25 us with the trtol of a plain deck
+* The XSPICE bridges lower trtol to 1, and a trtol of 4 left the settle time and the current
+* equal at tt. A start-up that has not settled 1 us before the end of the record voids the
+* figure, so this record holds the start-up to 24 us, stricter than the 50 us of the
+* specification. The current is averaged over the last 8 us, all of them after the release of
+* RST_N at 12 us.
 set xtrtol=4
-tran 2n 40u 0 20n
+tran 2n 25u 0 20n
 wrdata startup.txt v(vout) i(vdd)
 .endc
 .end

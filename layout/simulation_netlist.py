@@ -19,13 +19,15 @@ def number(text):
 def merge_fingers(lines):
     """The MOS lines with every set of parallel fingers written as one device of their total width.
 
-    Magic writes each finger as a device of its own, 66 for the three PG sources of the core and 64
-    for the amplifier's input pair, where the schematic has one device with ng. Each PSP instance
-    costs about as much in every Newton step as a whole device, and the split fingers made a rotate
-    run at tt take 137 s against 105 s merged. Fingers are parallel when they share gate, bulk,
-    length and the two nets of their diffusions in either order. The merged device carries the sum
-    of their widths, their count as ng and the junction areas and perimeters of each net. A shorted
-    dummy is left out, as LVS drops it."""
+    Magic writes each finger as a device of its own, 66 for the three PG sources of the core, 64
+    for the amplifier's input pair and 375 fingers for the buffer's 275 devices, where the schematic
+    has one device with ng, as LVS has after merging. Each PSP instance costs about as much in every
+    Newton step as a whole device, and the split fingers of the core, its amplifier and the start-up
+    made a rotate run at tt take 137 s against 105 s merged. Fingers are parallel when they share
+    gate, bulk, length and the two nets of their diffusions in either order. The merged device
+    carries the sum of their widths, their count as ng and the junction areas and perimeters of each
+    net, and the kit's model then treats it as the schematic's multi-finger device. A shorted dummy
+    is left out, as LVS drops it."""
     groups, merged, result = {}, 0, []
     for line in lines:
         words = line.split()
@@ -74,7 +76,7 @@ def simulation_netlist(text, merge=True):
 
     The kit's npn13G2 model cannot start Newton from a unit whose terminals all sit on one net,
     so the 40 dummies of the core's ring stall every operating point. They carry no current, and LVS
-    drops them too. selft is a model setting, not a drawn size, so the extraction leaves it at
+    drops them too, as it drops the dummy resistors, which go as well. selft is a model setting, not a drawn size, so the extraction leaves it at
     the model's default of 1, whose thermal network stalls at zero current and at cold. Magic
     also writes the body of every rppd unit as a net that only capacitors reach, held by a
     1e15 ohm resistor to ground. Those nodes, one for every unit and end dummy, and their coupling
@@ -90,6 +92,9 @@ def simulation_netlist(text, merge=True):
     for line in lines:
         words = line.split()
         if merge and words and words[0].startswith("Rfloat"):
+            continue
+        if len(words) > 4 and words[4].lower() == "rppd" and len(set(words[1:4])) == 1:
+            dropped += 1
             continue
         if len(words) > 5 and words[5].lower() == HBT:
             if len(set(words[1:5])) == 1:
@@ -118,8 +123,8 @@ def main(cell, source, target, merge=True):
     Path(target).write_text(f"* {cell} for simulation, written by layout/simulation_netlist.py from Magic's extraction\n"
                             + netlist)
     bodies = f"{floating} floating nets merged into VSS with {merged} capacitors" if merge else "floating nets kept"
-    print(f"simulation_netlist: wrote {target}: {kept} HBT units with selft=0, {dropped} shorted dummies left out, "
-          f"{bodies}, {fingers} MOS fingers merged into {devices} devices")
+    print(f"simulation_netlist: wrote {target}: {kept} HBT units with selft=0, {dropped} shorted dummy HBTs and "
+          f"resistors left out, {bodies}, {fingers} MOS fingers merged into {devices} devices")
 
 
 if __name__ == "__main__":

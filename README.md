@@ -60,7 +60,9 @@ On a fresh machine with the tools below, this command runs every bench of the wh
 
     make typical
 
-This command passes the tests. It builds the logic, the gm/ID tables and the buffer's layout, runs the unit tests and the own rule script on the layout, prints the open items, runs both sign-off configurations whole and checks the pair wiring of the extracted buffer:
+It runs as many benches at a time as the machine has cores (`TYPICAL_JOBS=N` sets fewer), prints a line as each bench ends and then the figures of every bench, and fails after all have run if any bench failed. The log and run folder of each bench are in build/typical/.
+
+This command passes the tests. It builds the logic, the gm/ID tables, the four layouts and their simulation netlists, runs the unit tests, the own rule script on every layout and the matching check on the core, prints the open items, runs the three sign-off configurations whole and checks the pair wiring of the extracted buffer:
 
     make test
 
@@ -82,21 +84,21 @@ This command draws the datasheet's curves into doc/ from the run folders of the 
 | ngspice 45 | Every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | The logic in co-simulation and its testbench |
 | IHP SG13G2 kit under $PDK_ROOT | Device models and standard cells |
-| Python 3 with pytest, gdstk, numpy and matplotlib | The gm/ID tables, the noise model, the layout script, the post scripts, the datasheet plots and their tests |
-| Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn buffer, run by signoff; the layout picture |
+| Python 3 with pytest, gdstk, numpy and matplotlib | The gm/ID tables, the noise model, the layout scripts and their checks, the post scripts, the datasheet plots and their tests |
+| Magic, Netgen, KLayout | Extraction, LVS and DRC of the drawn blocks, run by signoff; the layout pictures |
 | OpenROAD flow scripts under $FLOW_HOME, OpenROAD, Yosys with its built-in slang front end | Synthesis, placement, clock tree, routing and timing of rota_ring on the kit's standard cells |
 
 ## Folders
 
 | Folder | Contents |
 | --- | --- |
-| spice/ | One subcircuit a file, rota_analog and rota_top, and the d_cosim view of the logic |
+| spice/ | One subcircuit a file, rota_analog and rota_top, the d_cosim view of the logic, and units.py, which types the series resistor units of the core's schematic from its table |
 | rtl/, tb/ | rota_ring and its self-checking testbench |
 | benches/ | ngspice decks and their post scripts |
 | model/ | gm/ID table builder, the noise model (noise.py), its reader of ngspice noise tables (spectra.py) and its bench (bench.py) |
-| layout/ | The buffer's gdstk layout script, the own rule script (LU.b and wide-metal spacing), the pair wiring script and the picture script |
+| layout/ | The gdstk layout scripts of the four blocks, the writer of their simulation netlists, the own rule script (LU.b and wide-metal spacing), the core's matching check, the buffer's pair wiring script and the picture script, with a guide (layout/README.md) |
 | flow/ | The flow settings (config.mk), constraints (rota_ring.sdc), track and global routing settings, the timing report and the run script of rota_ring |
-| signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
+| signoff/ | rota.toml (whole IP), rota_buffer.toml (drawn buffer), rota_core.toml (drawn core with its amplifier and start-up), rota_crossings.toml (crossing corners, for make targets), the copied limits (never edited) and the pending list |
 | tests/ | Unit tests of the measurement code, the noise model, the flow's report reading and the plot script's readers, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | Datasheet with its curves and their plot script, noise model, characterisation, design review table, design notes |
 
