@@ -263,8 +263,10 @@ the measured reference and the extracted runs, and found T1 to T10.
        The degenerated mirror load and 80 um2 input devices took the worst
        ripple to 5.54 mV, of which 2.67 mV at fast_hot came with nominal
        devices. A Miller capacitor of 44 um by 44 um instead of 32 um cut
-       that swing to 1.69 mV, and the worst ripple is now 3.20, 3.31 and
+       that swing to 1.69 mV, and the worst ripple was 3.20, 3.31 and
        3.96 mV at tt, slow_cold and fast_hot, within the 4.5 mV budget.
+       With every block drawn the mismatch draws hold other offsets, and
+       the worst ripple is 3.82, 4.11 and 4.39 mV (draw 3).
      - Row ripple on the extracted buffer, 16 draws at each of three
        corners. The attempts are in the design note Buffer: hand-over bump
        and offset steps in the ripple.
@@ -282,15 +284,17 @@ the measured reference and the extracted runs, and found T1 to T10.
      - The load's offset, 3 mV sigma at VOUT, overran its share of the
        output error.
      - The degeneration divides the load's offset current by 2.2 to 2.8.
-     - Row vout over 16 draws at each of three corners: 589.7 to 611.1 mV.
+     - Row vout over 16 draws at each of three corners: 588.1 to 612.3 mV
+       with every block drawn.
    * - T4
      - The rest copy of R4 was not resized with R4, so NREST sat above VA at
        fast_hot_low.
      - The rest copy repeats the counts of R3 and R4 on units of 5.5 times
        a core unit (since the core was drawn, 16 and 19 units of 1 by
        30.24 um).
-     - The crossings run prints VA, NREF and NREST: 559.3, 526.6 and
-       516.6 mV at fast_hot_low, as the characterisation document records.
+     - The crossings run prints VA, NREF and NREST: 559.3, 550.8 and
+       542.1 mV at fast_hot_low with R4 of 16 units, as the
+       characterisation document records.
    * - T5
      - The pairs' extracted wiring differed by up to 42% and no shield ran
        between the pairs' gate lines.
@@ -392,8 +396,8 @@ by 44 um. The answers give the figures of the design as now.
      - As now, the systematic offset is 0.11, -0.03 and 0.69 mV at tt,
        slow_cold and fast_hot, and it drifts by 0.6 mV at most over
        temperature. The bare load's drift had offset the core's, so the
-       tempco row now shows the core's own drift (59.89 ppm/C at slow_cold
-       and 1.32 V, 33.44 ppm/C before), as the design note Core: temperature
+       tempco row now shows the core's own drift (60.81 ppm/C at slow_cold
+       and 1.32 V with every block drawn, 33.44 ppm/C before), as the design note Core: temperature
        coefficient once the buffer's offset stops drifting records.
      - Rows vout and tempco.
    * - L5
@@ -407,15 +411,16 @@ by 44 um. The answers give the figures of the design as now.
        Concern.
      - With the Miller capacitor of 32 um the extracted buffer with two
        pairs on overshot by 23.4% at slow_cold, above the own row's 20%.
-       With 44 um it overshoots by 3.9, 3.9 and 3.0% at tt, slow_cold and
-       fast_hot.
+       With 44 um it overshoots by 3.5% at most (tt) with every block
+       drawn.
      - Row buffer_step_overshoot on the extracted buffer.
    * - L7
      - The hand-over spike grew from 0.46 to 0.57 mV at slow_cold and from
        0.61 to 0.85 mV at fast_hot, and settling within 50 uV takes 345 ns
        at worst.
-     - As now, 0.55, 0.68 and 0.77 mV at tt, slow_cold and fast_hot on the
-       extracted buffer.
+     - As now, 0.49, 0.64 and 0.75 mV at tt, slow_cold and fast_hot on the
+       extracted buffer with its fingers merged (0.55 mV at tt with the
+       fingers as Magic writes them).
      - Row handover_spike on the extracted buffer.
    * - L8
      - The new resistors add thermal and flicker noise, and the output
@@ -430,11 +435,12 @@ by 44 um. The answers give the figures of the design as now.
    * - L10
      - PSRR from VDD was 44.4, 42.8 and 47.3 dB. Rejection from VSS was not
        run, and the resistor bodies sit on VSS.
-     - As now, 44.21, 42.92 and 47.33 dB. The degenerated diode lets DA
-       follow the supply dependence of the bias line, which the bare load
-       balanced against DB, so slow_cold lost 0.7 dB. Not fixed. The design
-       note Buffer: supply rejection at slow_cold with a degenerated load
-       gives the attempts, and the figure is on the open list.
+     - The degenerated diode lets DA follow the supply dependence of the
+       bias line, which the bare load balanced against DB, so slow_cold
+       lost 0.7 dB (42.92 dB). The design note Buffer: supply rejection at
+       slow_cold with a degenerated load gives the attempts in the buffer.
+       R4 of 16 units in the core then brought the IP to 43.92, 43.49 and
+       47.12 dB (design note Core: supply rejection through R4).
      - Row psrr at every corner and at the crossings.
    * - L11
      - The degenerated diode has one solution for each current, so no
@@ -501,7 +507,7 @@ give the design as now.
        with a run at the new R4.
      - The psrr bench gave the same figure on Magic's netlist and on the
        merged one at R4 of 14 units (design note Core: floating resistor
-       bodies slow every time step).
+       bodies slow every time step). It was not rerun at 16 units.
      - Row psrr on the merged netlist.
    * - C6
      - With R4 of 16 units NREF sits 8 mV under VA at fast_hot_low, and

@@ -1,12 +1,12 @@
 # rota characterisation
 
-rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. The start-up over mismatch and the corner crossings were run on the current design, with R4 of the core at 20.4 k and its rest copy at 53.4 um, and the buffer with its degenerated mirror load, 80 um2 input devices, the Miller capacitor of 44 um by 44 um and one tile per pair in the layout. The temperature runs and the comparison of R4 near the end were made with the buffer as drawn before, with the bare mirror load.
+rota holds VOUT at 600 mV from a Banba core of 300 mV and a buffer of gain 2 whose four PMOS input pairs take turns. The runs in this document are too long for CI, so they are make targets or single commands whose results are kept here. The start-up over mismatch and the corner crossings were run on commit adeae36, with every block drawn and R4 of the core at 16 units (22.8 k). The temperature coefficient at nine points and the escape come from the CI run of the same commit. The comparison of R4 near the end was made with an earlier design, with R4 at 20.4 k, the core from its schematic and the buffer as drawn before, with the bare mirror load.
 
 ## How the runs are made
 
 You start each run from the project's root after `make all`. The targets run `signoff sim` on signoff/rota_crossings.toml, which adds the crossing corners to the main configuration, and write their runs under build/runs/. `JOBS` sets the number of parallel simulations (2 by default, so `make crossings JOBS=1` runs on one core).
 
-In every run below, rota_buffer is simulated from the netlist that signoff extracts from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. The buffer_loop bench is the exception, because it builds its two loops from the buffer's inner blocks, so its figures come from the buffer's schematic. Runs with samples use the kit's mismatch sections with fixed seeds 1 to 16. All other runs use nominal devices.
+In every run below except the comparison of R4, the four blocks are simulated from the netlists of their drawn layouts (build/layout/CELL_sim.spice). The buffer_loop bench is the exception, because it builds its two loops from the buffer's inner blocks, so its figures come from the buffer's schematic. Runs with samples use the kit's mismatch sections with fixed seeds 1 to 16. All other runs use nominal devices.
 
 | Corner | Process | VDD | Temperature | Passives and HBT |
 | --- | --- | --- | --- | --- |
@@ -20,28 +20,28 @@ In every run below, rota_buffer is simulated from the netlist that signoff extra
 
 ## Start-up over mismatch
 
-Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V with uic, counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, 16 mismatch samples each, buffer extracted.
+Target `make startup-mismatch`, bench startup_frozen (10 us supply ramp from 0 V with uic, counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, 16 mismatch samples each, every block extracted. The table comes from `make startup-mismatch JOBS=8`.
 
 | Corner | Worst settle time | Sample | Worst supply current | Sample |
 | --- | --- | --- | --- | --- |
-| tt | 12.43 us | 10 | 143.3 uA | 10 |
-| slow_cold | 15.72 us | 10 | 125.7 uA | 10 |
-| fast_hot | 9.44 us | 10 | 162.7 uA | 10 |
+| tt | 12.72 us | 10 | 143.1 uA | 16 |
+| slow_cold | 16.00 us | 7 | 125.9 uA | 16 |
+| fast_hot | 10.12 us | 7 | 161.9 uA | 13 |
 
-Every run of the 16 draws at each of three corners started and settled to within 1% of its final VOUT. The settle times range from 7.33 to 15.72 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 120.4 to 162.7 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The earlier runs, with R4 at 32.7 k and with the buffer as drawn before, gave the same picture (worst 15.62 and 15.66 us at slow_cold, 161.8 and 163.0 uA at fast_hot), so no start-up change was needed.
+Every run of the 16 draws at each of three corners started and settled to within 1% of its final VOUT. The settle times range from 8.95 to 16.00 us against the 50 us of the specification, and the supply current, averaged over the last 8 us, ranges from 119.2 to 161.9 uA against 200 uA. Both are rows of the crossings configuration (startup_mismatch and startup_mismatch_idd), and both are met. The run before the blocks were drawn, with R4 at 20.4 k, gave the same picture (worst 15.72 us at slow_cold and 162.7 uA at fast_hot).
 
 ## Corner crossings
 
-Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, buffer extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=8`.
+Target `make crossings`, benches core_loop, psrr, buffer_loop and startup_frozen, corners slow_cold_high, fast_hot_low, slow_best_passives and fast_worst_passives, nominal devices, every block extracted (buffer_loop from the buffer's schematic, as above). The table comes from `make crossings JOBS=6`.
 
 | Corner | Core loop phase margin | PSRR at 10 kHz | VOUT at the PSRR operating point | VA | NREF | NREST | Buffer loop phase margin | Settle time | Supply current |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_high | 72.8 deg | 45.8 dB | 602.3 mV | 740.4 mV | 529.8 mV | 527.8 mV | 85.9 deg | 15.88 us | 130.4 uA |
-| fast_hot_low | 55.8 deg | 43.7 dB | 599.4 mV | 559.3 mV | 526.6 mV | 516.6 mV | 81.9 deg | 8.53 us | 152.8 uA |
-| slow_best_passives | 57.5 deg | 42.6 dB | 598.7 mV | 733.5 mV | 526.5 mV | 524.2 mV | 80.1 deg | 12.20 us | 148.0 uA |
-| fast_worst_passives | 67.6 deg | 46.2 dB | 605.9 mV | 570.0 mV | 532.8 mV | 522.0 mV | 84.7 deg | 13.32 us | 133.5 uA |
+| slow_cold_high | 71.2 deg | 45.5 dB | 601.6 mV | 740.4 mV | 554.1 mV | 554.7 mV | 85.9 deg | 16.08 us | 130.4 uA |
+| fast_hot_low | 53.2 deg | 43.1 dB | 598.7 mV | 559.3 mV | 550.8 mV | 542.1 mV | 81.9 deg | 9.86 us | 152.5 uA |
+| slow_best_passives | 53.9 deg | 43.1 dB | 597.8 mV | 733.4 mV | 550.5 mV | 546.3 mV | 80.1 deg | 12.51 us | 146.6 uA |
+| fast_worst_passives | 65.4 deg | 45.8 dB | 605.2 mV | 570.2 mV | 557.4 mV | 551.9 mV | 84.7 deg | 13.62 us | 134.3 uA |
 
-Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, the buffer loop more than 60 deg, and the worst supply rejection is 42.6 dB at slow_best_passives against 40 dB. VA, NREF and NREST are the operating point of the psrr bench. NREST, the drain of the rest copy, sits within 10 mV of NREF and 43 mV below VA at fast_hot_low, where it sat above VA before R4's copy was resized with R4. The table comes from `make crossings JOBS=3`. A run with the Miller capacitor at 32 um gave the same supply rejection and core loop margins, and buffer loop margins of 68.0 to 75.6 deg. With the buffer as drawn before and the rest copy at 86.3 um, the same target gave 41.6 dB at fast_hot_low and buffer loop margins of 74.8 to 81.3 deg. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there. The loss was the DC line sensitivity of VREF, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
+Every block works at every crossing and meets its rows. Both loops keep more than 45 deg of margin, the buffer loop more than 80 deg, and the worst supply rejection is 43.1 dB at fast_hot_low and slow_best_passives against 40 dB. VA, NREF and NREST are the operating point of the psrr bench. With R4 and its rest copy at 16 units, NREF sits 8.5 mV and NREST 17 mV under VA at fast_hot_low, where NREF must stay under VA (design note Core: supply rejection through R4). Before the blocks were drawn, with R4 at 20.4 k, the same target gave 42.6 to 46.2 dB and NREF 33 mV under VA at fast_hot_low. The first run of this target, with R4 at 32.7 k, gave 37.3 dB there, and the design note Core: supply rejection at fast_hot_low gives its cause and the change of R4 that mended it. The locked psrr row holds the crossing in the crossings configuration, so no own row was added.
 
 ### VOUT line test
 
@@ -49,39 +49,39 @@ The same target then runs psrr at slow_cold and slow_cold_high, which differ onl
 
 | Source of the figure | VOUT at 1.08 V | VOUT at 1.32 V | Change |
 | --- | --- | --- | --- |
-| psrr operating point at -40 C (slow_cold, slow_cold_high) | 601.88 mV | 602.31 mV | 0.43 mV |
+| psrr operating point at -40 C (slow_cold, slow_cold_high) | 601.09 mV | 601.58 mV | 0.49 mV |
+| psrr operating point at -40 C, before the blocks were drawn | 601.88 mV | 602.31 mV | 0.43 mV |
 | psrr operating point at -40 C, buffer as drawn before | 600.97 mV | 601.52 mV | 0.55 mV |
-| tempco sweeps at slow_cold, point at -40 C, buffer as drawn before | 600.96 mV | 601.51 mV | 0.55 mV |
 
-The current design moves VOUT by 0.43 mV over the supply range at -40 C, about 1.8 mV/V. With the buffer as drawn before, the psrr operating points and the tempco sweeps agreed at 2.3 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench now sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
+The current design moves VOUT by 0.49 mV over the supply range at -40 C, about 2.0 mV/V. The operating-point guess of the whole IP infers the temperature from VDD, which holds at the three main corners only, so the psrr bench sets the guess for the temperature that it simulates. In the first run of this target, before that change and before the buffer's guidance was added to rota_analog, the psrr bench reached its operating point at slow_cold_high only through the transient fallback of ngspice, which left VOUT about 3.8 mV low (597.73 mV) and gave 44.7 dB.
 
 ## Temperature coefficient at nine points
 
-Command `signoff sim signoff/rota.toml tempco --samples 0 -j 8 --out build/runs/tempco`, bench tempco (counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, each at VDD 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted. The figure is the box coefficient of VOUT over -40 to 85 C.
+Bench tempco of the CI run of commit adeae36 (counter frozen on pair 0, 5 pF load), corners tt, slow_cold and fast_hot, each at VDD 1.08, 1.2 and 1.32 V, nominal devices, every block extracted. The figure is the box coefficient of VOUT over -40 to 85 C. `signoff sim signoff/rota.toml tempco --samples 0 -j 8 --out build/runs/tempco` makes the same runs.
 
 | Corner | 1.08 V | 1.2 V | 1.32 V |
 | --- | --- | --- | --- |
-| tt | 4.06 ppm/C | 12.98 ppm/C | 15.12 ppm/C |
-| slow_cold | 16.89 ppm/C | 31.27 ppm/C | 33.44 ppm/C |
-| fast_hot | 24.57 ppm/C | 17.08 ppm/C | 16.55 ppm/C |
+| tt | 28.74 ppm/C | 41.00 ppm/C | 42.46 ppm/C |
+| slow_cold | 45.14 ppm/C | 59.03 ppm/C | 60.81 ppm/C |
+| fast_hot | 20.37 ppm/C | 30.66 ppm/C | 31.55 ppm/C |
 
-All nine points meet 80 ppm/C, the worst being 33.44 ppm/C at slow_cold and 1.32 V (35.68 ppm/C with the buffer as drawn before). Each point starts from a plain Newton solution at 27 C and sweeps down to -40 C and up to 85 C, and the post script found no step in any sweep. Before the bench was changed, six of the nine points gave no figure (every tt and every slow_cold point), because the operating point fell back to source stepping or to the transient fallback with the extracted buffer. The design note Temperature sweep with the extracted buffer describes the failure and the fix.
+All nine points meet 80 ppm/C, the worst being 60.81 ppm/C at slow_cold and 1.32 V. With the bare mirror load of the buffer the worst was 33.44 ppm/C, because the bare load's offset drift offset the core's (design note Core: temperature coefficient once the buffer's offset stops drifting). The core alone, in the core_tempco bench of rota_core.toml, gives 53.50 ppm/C there. Each point starts from a plain Newton solution at 27 C and sweeps down to -40 C and up to 85 C, and the post script found no step in any sweep. The design note Temperature sweep with the extracted buffer describes an earlier failure of these sweeps and its fix.
 
 ## Escape from the false state
 
-Target `make false-state`, bench escape, corner tt at 1.32 V, nominal devices, buffer extracted.
+Target `make false-state`, bench escape, corner tt at 1.32 V, nominal devices, every block extracted. The figures come from the CI run of commit adeae36, which runs the same bench.
 
 | Figure | Value | Limit |
 | --- | --- | --- |
-| VREF at the start | 340.81 mV | at least 330 mV |
-| VREF after 40 us | 300.87 mV | 297 to 303 mV |
+| VREF at the start | 340.72 mV | at least 330 mV |
+| VREF after 40 us | 300.51 mV | 297 to 303 mV |
 | Injection command after 40 us | 23.6 mV | |
 
 The bench starts in the false DC state of the core with the start-up injecting, and the circuit leaves it. The start-up has released by the end of the run.
 
 ## Effect of the change of R4 at the main corners
 
-These benches were rerun at tt, slow_cold and fast_hot with nominal devices and the buffer extracted after R4 went from 32.7 k to 20.4 k. The buffer was then drawn as before, with 4 um by 0.25 um drain switches.
+These benches were rerun at tt, slow_cold and fast_hot with nominal devices and the buffer extracted after R4 went from 32.7 k to 20.4 k. The core was then a schematic, and the buffer was drawn as before, with 4 um by 0.25 um drain switches. R4 is now 16 units of the core's resistor unit (22.8 k), and the design note Core: supply rejection through R4 gives that change.
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -109,12 +109,7 @@ The supply rejection moved most. It rose by 1.9 dB at tt and 1.3 dB at fast_hot,
 
 ## Run times
 
-| Run | Simulations | CPU time |
+| Run | Simulations | Time |
 | --- | --- | --- |
-| make startup-mismatch | 48 | 692 s |
-| make crossings, four benches and the line test | 18 | 135 s |
-| tempco alone, nine points | 9 | 112 s |
-| make false-state | 1 | 20 s |
-| rotate, startup and system at the three main corners | 9 | 3421 s |
-| psrr, core_loop, noise and startup_frozen with R4 at 32.7 k | 12 | 305 s |
-| tempco before its change, nine points | 9 | 522 s |
+| make startup-mismatch JOBS=8 | 48 | 2.2 minutes, 16.1 CPU-minutes |
+| make crossings JOBS=6, four benches and the line test | 18 | 1.2 minutes, 4.0 CPU-minutes |

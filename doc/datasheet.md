@@ -60,27 +60,28 @@ Every figure of the rotating IP below was taken at 1 MHz. Above 2 MHz the hand-o
 
 ## Electrical characteristics
 
-The figures come from values.csv of the CI run of commit 3603f4b, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed draws at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt draws. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
+The figures come from values.csv of the CI run of commit adeae36, one whole `signoff run` of the whole-IP configuration inside the CI script on a fresh clone. The minimum and maximum are taken over the three corners and, where the row has a mismatch run, over the 16 fixed-seed draws at each corner. Typical is the tt figure at 1.2 V, or the mean of the 16 tt draws. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 1.32 V, 85 C, best-case passives and HBT). The load is 5 pF.
 
-Every whole-IP bench simulates the buffer from the netlist extracted from its drawn layout, while rota_startup, rota_core and rota_core_amp are schematics. Note that signoff's netlist column says "schematic" for these rows because the core blocks are not drawn.
+Every whole-IP bench simulates the four analog blocks from the netlists extracted from their drawn layouts. Note that signoff's netlist column says "schematic" for these rows because their benches also hold kit standard cells, which have no layout of the project's.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Limit | Bench | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage VOUT | Rotating at 1 MHz, draw furthest from 600 mV over 5 to 13 us | 589.7 mV (fast_hot, draw 14) | 600.6 mV | 611.1 mV (fast_hot, draw 15) | 560 to 640 mV | rotate, 16 draws at each of three corners | Buffer extracted, rest schematic |
-| Rotation ripple | Peak to peak over 5 to 13 us | 1.82 mV (slow_cold, draw 5) | 2.44 mV | 3.96 mV (fast_hot, draw 14) | 6 mV | rotate, 16 draws at each of three corners | Buffer extracted, rest schematic |
-| Temperature coefficient | Box method over -40 to 85 C, frozen | 18.27 ppm/C (fast_hot, 1.08 V) | 39.72 ppm/C | 59.89 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | tempco, each corner at 1.08, 1.2 and 1.32 V | Buffer extracted, rest schematic |
-| PSRR | 10 kHz, frozen | 42.92 dB (slow_cold) | 44.21 dB | 47.33 dB (fast_hot) | at least 40 dB | psrr | Buffer extracted, rest schematic |
-| Output noise | 10 Hz to 100 kHz, frozen on pair 0, .noise estimate | 49.55 uV rms (slow_cold) | 55.64 uV rms | 61.98 uV rms (fast_hot) | 80 uV rms | noise | Buffer extracted, rest schematic |
-| Output noise density | 1 kHz, frozen on pair 0, .noise estimate | 322.1 nV/sqrt(Hz) (slow_cold) | 354.2 nV/sqrt(Hz) | 398.9 nV/sqrt(Hz) (fast_hot) | none | noise (printed figure vn_1k_nv) | Buffer extracted, rest schematic |
-| Start-up time | To within 1% of the final VOUT, 10 us supply ramp, rotating | 9.67 us (fast_hot) | 12.41 us | 15.83 us (slow_cold) | 50 us | startup | Buffer extracted, rest schematic |
-| Supply current | Rotating at 1 MHz, average over the last 8 us | | 142.5 uA (tt) | | 200 uA at tt | startup | Buffer extracted, rest schematic |
-| Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 0.55 mV (tt) | 0.55 mV | 0.77 mV (fast_hot) | 4 mV | handover | Buffer extracted |
-| Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 601.5 mV (fast_hot) | 601.6 mV | 602.3 mV (slow_cold) | 560 to 640 mV | system | Buffer extracted, rest schematic |
-| Model against ngspice | Output density at 1 kHz, frozen, magnitude of the error | 0.003 dB (slow_cold) | 0.005 dB | 0.012 dB (fast_hot) | 2 dB | model | Model against ngspice, buffer extracted, rest schematic |
-| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair, fitted rest | 6.89 dB (fast_hot) | 7.17 dB | 7.60 dB (slow_cold) | at least 6 dB (stretch) | model | Model, buffer extracted |
-| Flicker reduction, ideal reset | The same with every trap emptied at rest, a bound | 9.02 dB (fast_hot) | 9.56 dB | 10.42 dB (slow_cold) | none | model | Model, buffer extracted |
+| Output voltage VOUT | Rotating at 1 MHz, draw furthest from 600 mV over 5 to 13 us | 588.1 mV (fast_hot, draw 7) | 599.8 mV | 612.3 mV (fast_hot, draw 14) | 560 to 640 mV | rotate, 16 draws at each of three corners | Extracted |
+| Rotation ripple | Peak to peak over 5 to 13 us | 1.88 mV (tt, draw 6) | 2.75 mV | 4.39 mV (fast_hot, draw 3) | 6 mV | rotate, 16 draws at each of three corners | Extracted |
+| Temperature coefficient | Box method over -40 to 85 C, frozen | 20.37 ppm/C (fast_hot, 1.08 V) | 41.00 ppm/C | 60.81 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | tempco, each corner at 1.08, 1.2 and 1.32 V | Extracted |
+| Temperature coefficient of VREF | Box method over -40 to 85 C, core with its amplifier and start-up | 10.2 ppm/C (fast_hot, 1.08 V) | 33.19 ppm/C | 53.5 ppm/C (slow_cold, 1.32 V) | 80 ppm/C | core_tempco (rota_core.toml), each corner at 1.08, 1.2 and 1.32 V | Extracted |
+| PSRR | 10 kHz, frozen | 43.49 dB (slow_cold) | 43.92 dB | 47.12 dB (fast_hot) | at least 40 dB | psrr | Extracted |
+| Output noise | 10 Hz to 100 kHz, frozen on pair 0, .noise estimate | 49.43 uV rms (slow_cold) | 55.55 uV rms | 61.95 uV rms (fast_hot) | 80 uV rms | noise | Extracted |
+| Output noise density | 1 kHz, frozen on pair 0, .noise estimate | 321.6 nV/sqrt(Hz) (slow_cold) | 353.9 nV/sqrt(Hz) | 399.1 nV/sqrt(Hz) (fast_hot) | none | noise (printed figure vn_1k_nv) | Extracted |
+| Start-up time | To within 1% of the final VOUT, 10 us supply ramp, rotating | 9.87 us (fast_hot) | 12.57 us | 15.44 us (slow_cold) | 50 us | startup | Extracted |
+| Supply current | Rotating at 1 MHz, average over the last 8 us | | 142.4 uA (tt) | | 200 uA at tt | startup | Extracted |
+| Hand-over spike | One hand-over, buffer alone fed through the core's output impedance | 0.49 mV (tt) | 0.49 mV | 0.75 mV (fast_hot) | 4 mV | handover | Buffer extracted |
+| Whole IP with the logic | VOUT from power-up, reset, rotation and freeze on each pair | 599.2 mV (fast_hot) | 600.8 mV | 601.4 mV (slow_cold) | 560 to 640 mV | system | Extracted |
+| Model against ngspice | Output density at 1 kHz, frozen, magnitude of the error | 0.003 dB (slow_cold) | 0.005 dB | 0.012 dB (fast_hot) | 2 dB | model | Model against ngspice, extracted |
+| Flicker reduction | Input-referred, 10 to 40 Hz, four rotating pairs against one frozen pair, fitted rest | 6.89 dB (fast_hot) | 7.17 dB | 7.60 dB (slow_cold) | at least 6 dB (stretch) | model | Model, extracted |
+| Flicker reduction, ideal reset | The same with every trap emptied at rest, a bound | 9.02 dB (fast_hot) | 9.56 dB | 10.42 dB (slow_cold) | none | model | Model, extracted |
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density comes from the model, whose rest rate is fitted to the multistage reductions that the reference measured on silicon. The supply rejection at slow_cold and the temperature coefficient are met, but both stand worse than with the bare mirror load of the buffer (43.64 dB and 33.44 ppm/C at slow_cold, psrr and tempco benches, buffer extracted), as the design notes Buffer: supply rejection at slow_cold with a degenerated load and Core: temperature coefficient once the buffer's offset stops drifting explain.
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so every noise figure here is an estimate from .noise with the counter frozen. The rotating density comes from the model, whose rest rate is fitted to the multistage reductions that the reference measured on silicon. The temperature coefficient stands worse than with the bare mirror load of the buffer (33.44 ppm/C at slow_cold and 1.32 V, tempco bench, buffer extracted), as the design note Core: temperature coefficient once the buffer's offset stops drifting explains.
 
 ## Typical curves
 
@@ -88,15 +89,15 @@ Each figure names its bench, its corners and its netlist. All of them come from 
 
 ![VOUT against temperature](tempco.png)
 
-VOUT against temperature from the tempco bench, counter frozen on pair 0, at tt, slow_cold and fast_hot, each at 1.08, 1.2 and 1.32 V, nominal devices, buffer extracted and the rest schematic.
+VOUT against temperature from the tempco bench, counter frozen on pair 0, at tt, slow_cold and fast_hot, each at 1.08, 1.2 and 1.32 V, nominal devices, every block extracted.
 
 ![PSRR against frequency](psrr.png)
 
-PSRR against frequency from the psrr bench, counter frozen on pair 0, at tt, slow_cold and fast_hot on nominal devices, buffer extracted and the rest schematic.
+PSRR against frequency from the psrr bench, counter frozen on pair 0, at tt, slow_cold and fast_hot on nominal devices, every block extracted.
 
 ![Output noise density](noise.png)
 
-Output noise density from the noise bench (.noise estimate), counter frozen on pair 0, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic.
+Output noise density from the noise bench (.noise estimate), counter frozen on pair 0, at tt, slow_cold and fast_hot, nominal devices, every block extracted.
 
 ![Output noise density, frozen and rotating](noise_model.png)
 
@@ -104,11 +105,11 @@ The same ngspice densities beside the model's frozen and rotating densities from
 
 ![Start-up](startup.png)
 
-Start-up from the startup bench on a 10 us supply ramp, rotating at 1 MHz, at tt, slow_cold and fast_hot, nominal devices, buffer extracted and the rest schematic.
+Start-up from the startup bench on a 10 us supply ramp, rotating at 1 MHz, at tt, slow_cold and fast_hot, nominal devices, every block extracted.
 
 ![Ripple over one rotation](rotate.png)
 
-VOUT over the last complete rotation (8.5 to 12.5 us) from the rotate bench at 1 MHz into 5 pF. Each corner shows its worst ripple draw of the 16 mismatch draws (draw 15 at tt, draw 2 at slow_cold and draw 14 at fast_hot), with the buffer extracted and the rest schematic. The vertical lines mark the rising edges of CLK_ROT. The legend gives the ripple over the whole window of 5 to 13 us.
+VOUT over the last complete rotation (8.5 to 12.5 us) from the rotate bench at 1 MHz into 5 pF. Each corner shows its worst ripple draw of the 16 mismatch draws (draw 3 at every corner), with every block extracted. The vertical lines mark the rising edges of CLK_ROT. The legend gives the ripple over the whole window of 5 to 13 us.
 
 ## Test mode
 
@@ -139,7 +140,7 @@ The production test uses the test mode to check every input pair on its own. Run
 
 A pair whose frozen VOUT differs from the mean of the four by more than 1.7 mV is faulty, because no draw of the mismatch run came that far. The number comes from `python3 doc/plots.py RUN --summary` on the CI run above. It averages VOUT in each 1 us slot of the last complete rotation of every rotate draw, from 0.65 to 0.95 us after the clock edge, and takes the deviation of each slot from the mean of the four. The worst was 1.68 mV (fast_hot, draw 2), and the same draw gave 1.22 mV at tt and 1.14 mV at slow_cold. Note that these levels were read while rotating, because no frozen run over the mismatch draws has been made. A mismatch run of 16 draws at each of three corners does not bound the tail of the distribution, so a small share of good parts may exceed the limit.
 
-A pair whose noise exceeds the limit is faulty even when its VOUT passes. The noise bench simulates pair 0 alone (49.55 to 61.98 uV rms over the corners). The other three pairs are drawn the same way but have no noise run of their own.
+A pair whose noise exceeds the limit is faulty even when its VOUT passes. The noise bench simulates pair 0 alone (49.43 to 61.95 uV rms over the corners). The other three pairs are drawn the same way but have no noise run of their own.
 
 ## Logic timing
 

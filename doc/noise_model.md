@@ -82,25 +82,25 @@ model_agreement compares the frozen model with ngspice's .noise of the whole IP 
 
 ## Results
 
-Bench model, from the clean-clone CI run that the README names, at tt, slow_cold and fast_hot on nominal devices. The buffer was extracted from its layout, with the degenerated mirror load (36 um by 1.25 um a side over 15 k), 80 um2 input devices and the Miller capacitor of 44 um by 44 um, and the start-up, the core and the core amplifier came from their schematics.
+Bench model, from the clean-clone CI run that the README names (commit adeae36), at tt, slow_cold and fast_hot on nominal devices. Every block was extracted from its layout: the buffer with the degenerated mirror load (36 um by 1.25 um a side over 15 k), 80 um2 input devices and the Miller capacitor of 44 um by 44 um, and the start-up, the core and the core amplifier as drawn.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- |
 | density_error_db (model against ngspice) | 0.005 | 0.003 | 0.012 | 2 dB, met |
-| flicker_reduction_db (model, fitted rest) | 7.174 | 7.603 | 6.887 | 6 dB, stretch, met |
-| flicker_reduction_ideal_db (model, bound) | 9.559 | 10.418 | 9.020 | |
-| static_flicker_share_pct (model) | 11.0 | 9.1 | 12.4 | 15, the architecture's share |
-| reset_flicker_share_pct (model) | 88.9 | 90.9 | 87.2 | |
-| windowed_flicker_share_pct (model) | 0.1 | 0.0 | 0.4 | |
-| pair_flicker_share_pct (model) | 87.8 | 90.7 | 68.2 | |
-| model_frozen_1k_nv (model) | 354.40 | 322.19 | 399.45 | |
-| ngspice_frozen_1k_nv (ngspice, whole IP) | 354.20 | 322.07 | 398.92 | |
-| model_rotating_1k_nv (model, fitted rest) | 275.38 | 253.18 | 298.32 | |
-| core_1k_nv (model) | 245.14 | 228.92 | 256.34 | |
-| divider_1k_nv (model) | 44.18 | 42.64 | 44.83 | |
-| buffer_white_input_nv (model) | 30.91 | 28.54 | 35.31 | |
+| flicker_reduction_db (model, fitted rest) | 7.173 | 7.605 | 6.886 | 6 dB, stretch, met |
+| flicker_reduction_ideal_db (model, bound) | 9.557 | 10.421 | 9.018 |  |
+| static_flicker_share_pct (model) | 11.1 | 9.1 | 12.4 | 15, the architecture's share |
+| reset_flicker_share_pct (model) | 88.9 | 90.9 | 87.2 |  |
+| windowed_flicker_share_pct (model) | 0.1 | 0.0 | 0.4 |  |
+| pair_flicker_share_pct (model) | 87.8 | 90.7 | 68.0 |  |
+| model_frozen_1k_nv (model) | 354.11 | 321.74 | 399.61 |  |
+| ngspice_frozen_1k_nv (ngspice, whole IP) | 353.91 | 321.63 | 399.07 |  |
+| model_rotating_1k_nv (model, fitted rest) | 274.98 | 252.60 | 298.20 |  |
+| core_1k_nv (model) | 244.68 | 228.29 | 256.08 |  |
+| divider_1k_nv (model) | 44.16 | 42.61 | 44.81 |  |
+| buffer_white_input_nv (model) | 30.92 | 28.53 | 35.35 |  |
 
-The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz), from the same runs:
+The parameters that the bench found, referred to VREF (flicker in nV/rtHz at 1 Hz, white in nV/rtHz), come from the CI run of commit 3603f4b, before the core, its amplifier and the start-up were drawn. The densities above moved by at most 0.7 nV/rtHz at 1 kHz since then, and the table was not taken again:
 
 | Part | tt flicker | tt white | slow_cold flicker | slow_cold white | fast_hot flicker | fast_hot white |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -65,7 +65,7 @@ These figures come from `signoff run signoff/rota_buffer.toml --only drc,lvs,pex
 | Check | Result |
 | --- | --- |
 | DRC, kit deck | 0 errors (density and antenna rules not run) |
-| LVS | 317 devices match, circuits match uniquely |
+| LVS | 315 devices and 10 ports match (the simulation netlist, fingers merged) |
 | Area | 58,900 um2 |
 | Wiring capacitance, extracted | 3,469 fF in total, of which 2,240 fF on VSS and 537 fF on VDD |
 | Wiring of each pair, extracted | Gate A 37.96 to 38.05 fF, gate B 34.24 to 34.35 fF, source 51.78 to 52.00 fF, tail 14.77 fF, drain A 21.55 to 21.58 fF, drain B 19.04 to 19.06 fF, within 0.42% of each other in every class |
@@ -102,7 +102,7 @@ The wiring follows the buffer's: every terminal is led up on Metal2 into a Metal
 
 ### Simulation netlist
 
-signoff's extraction of the core is C only. Every bench simulates it through build/layout/rota_core_sim.spice, which layout/simulation_netlist.py writes from Magic's netlist: it leaves out the 40 shorted dummy HBTs, which stall every operating point, puts the schematic's selft=0 on the other 81 units, and merges into VSS the floating net that Magic writes for the body of every rppd unit. The design notes Core: shorted dummy HBTs stall the operating point and Core: floating resistor bodies slow every time step give the reasons and the runs. signoff checks the netlist against the schematic and against Magic's capacitance in every run.
+signoff's extraction is C only. Every bench simulates each drawn block through build/layout/CELL_sim.spice, which layout/simulation_netlist.py writes from Magic's netlist (`make layout`). For every block it merges the parallel fingers of each device into one device with ng, as LVS does, and leaves out the shorted dummies. For the core it also leaves out the 40 shorted dummy HBTs, which stall every operating point, puts the schematic's selft=0 on the other 81 units, and merges into VSS the floating net that Magic writes for the body of every rppd unit. The buffer and the start-up keep their floating bodies. The design notes Core: shorted dummy HBTs stall the operating point, Core: floating resistor bodies slow every time step and Benches: CI time once every block was drawn give the reasons and the runs. signoff checks each netlist against the schematic and against Magic's capacitance in every run.
 
 The wire resistance is not in the netlist. A schematic trial with the estimated resistances above in series with each string (48 ohm on R1, 22 ohm on the others) lowered the box coefficient of the core_tempco bench by 4.8 ppm/C at tt and 1.2 V and by 4.4 ppm/C at slow_cold and 1.32 V, so the signed-off figures are the higher ones. Magic's rc extraction of the core held resistors of 0.6 to 170 MOhm inside VA, VB, NREF and VSS, which no drawn wire has, so it is not used.
 
@@ -121,6 +121,20 @@ layout/matching.py reads the core's GDS back, finds the nets from the drawn meta
 | `make layout-matching` | Runs layout/matching.py on the drawn core |
 | `make layout-rules` | Runs layout/rules.py on every drawn cell |
 | `make layout-picture` | Redraws the picture of every drawn cell in doc/ |
+
+### Results
+
+These figures come from the rota_core.toml run of the CI run of commit adeae36, `make layout-matching` and `make layout-rules`.
+
+| Check | rota_core | rota_core_amp | rota_startup |
+| --- | --- | --- | --- |
+| DRC, kit deck | no violation | no violation | no violation |
+| LVS of the simulation netlist | 346 devices and 9 ports match | 15 devices and 6 ports match | 78 devices and 4 ports match |
+| Area | 168,900 um2 | 20,600 um2 | 16,200 um2 |
+| Wiring capacitance of the simulation netlist | 2,723 fF | 981 fF | 1,089 fF |
+| LU.b, own script | farthest N+ 2.11 um from a tie | 5.94 um | 3.52 um |
+| Wide-metal spacing, own script | no violation | no violation | no violation |
+| Centroid distances, matching check | Q1 to Q2 0.000 um, PG sources 0.000 um | | |
 
 ## rota_core_amp
 
