@@ -1,6 +1,6 @@
 # rota build
 
-.PHONY: all logic logic-test logic-count flow gmid layout layout-rules layout-matching layout-checks layout-wiring layout-picture unit-test pending signoff test typical plots \
+.PHONY: all logic logic-test logic-count flow gmid layout layout-rules layout-matching layout-wiring layout-picture unit-test pending signoff test typical plots \
   false-state startup-mismatch crossings
 
 all: logic gmid layout
@@ -122,13 +122,7 @@ signoff: all
 	wait $$core || status=1; cat build/signoff_rota_core.log; \
 	exit $$status
 
-# Run the unit tests and the own layout checks beside the sign-off runs, whose first minutes
-# leave a core free, and check the pair wiring of the extracted buffer after them.
-test: all
-	@$(MAKE) --no-print-directory -j 2 unit-test layout-checks signoff
-	@$(MAKE) --no-print-directory layout-wiring
-
-layout-checks: pending layout-rules layout-matching
+test: all unit-test layout-rules layout-matching pending signoff layout-wiring
 
 # Datasheet plots from the run folders of the last sign-off run
 PLOT_RUN ?= build/signoff/rota
